@@ -1,0 +1,60 @@
+* tsuga-quad core headroom
+.include spice/tsuga_quad.spice
+.include bench/harness.spice
+
+Vdd vdd 0 {vdd}
+Vxc xc 0 0
+Vyc yc 0 0
+
+.control
+set num_threads=1
+set overdrive = 10
+set sink = 10
+set stack = 10
+
+* worst margins over the four corners of the input range
+foreach xv 8 -8
+foreach yv 8 -8
+alter vxc dc = $xv
+alter vyc dc = $yv
+op
+
+* loop overdrive, smallest loop current included
+foreach dev xm3a xm4a xm3b xm4b
+let od = @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vth]
+if od < $overdrive
+set overdrive = $&od
+end
+end
+
+* saturation margin of the node A and B sinks
+foreach dev xmc5 xmc6 xmc7 xmc8
+let sm = @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if sm < $sink
+set sink = $&sm
+end
+end
+foreach dev xmb5 xmb6 xmb7 xmb8
+let sm = @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+if sm < $sink
+set sink = $&sm
+end
+end
+
+* saturation margin of the I1 copy over the stack
+* the kit reports pfet vds and vdsat as magnitudes
+let cm = @m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[vdsat]
+if cm < $stack
+set stack = $&cm
+end
+end
+end
+
+let core_overdrive_min_mv = $overdrive*1000
+let core_sink_margin_mv = $sink*1000
+let core_stack_margin_mv = $stack*1000
+echo "core_overdrive_min_mv = $&core_overdrive_min_mv"
+echo "core_sink_margin_mv = $&core_sink_margin_mv"
+echo "core_stack_margin_mv = $&core_stack_margin_mv"
+.endc
+.end

@@ -1,0 +1,15 @@
+* tsuga-quad power at full-scale inputs
+.include spice/tsuga_quad.spice
+.include bench/harness.spice
+
+Vdd vdd 0 {vdd}
+Vxc xc 0 8
+Vyc yc 0 8
+
+.control
+set num_threads=1
+op
+let power_uw = -i(vdd)*{vdd}*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

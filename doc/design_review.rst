@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan of tsuga-quad was reviewed by reading and arithmetic before design work began. Every finding below comes with a concrete failing case worked through the plan, and no requirement was eased to clear one. The last column names the bench figure or run that you can check each fix against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With a pfet_01v8_lvt flip on the output (A_VT 10.9 mV um), the untrimmed offset sigma is 440 to 580 nA. The worst of 20 samples (1.0 to 1.2 uA) lies beyond the DAC end, and 60 to 90% of seed sets fail the trimmed row.
+     - blocking
+     - The flip is removed. B's common-gate drain drives out and A's folded current goes through an nfet_01v8 mirror. Fold sources (I_F = 2.6 I1) are pfet_01v8 of 1500 um^2 or more and loop devices are near 30 um^2, which brings sigma near 220 nA (the architecture, section Offset and trim).
+     - trim bench (offset_trimmed_na, offset_untrimmed_na), 20 mismatch samples at tt, ss_cold and ff_hot
+   * - At x = y = ±8 uA the squarers reach an inversion coefficient of 4.9 at ff_hot, and gain_ratio is 1.19 to 1.24 (1.13 to 1.17 at tt). The mobility credit of 5% assumed in the plan is not in the kit's models.
+     - blocking
+     - The input copies are scaled by k near 0.93, since the gain goes as k^2. M5/M6 stay 1:1 because a ratio there leaves a linear y term on out.
+     - linearity bench (gain_ratio) and function bench (quadrant_error_pct) at every corner
+   * - At ff_hot with x = y = -8 uA, node A falls to about 0.36 V while its sink carries 24 uA and needs 0.42 V. Every 1% of sink current lost costs 3% FS of linearity.
+     - blocking
+     - The sinks are sized for k times 24 uA at a low VDS(sat) (the architecture, section Headroom at 1.62 V, ss, -40 C).
+     - core bench (core_sink_margin_mv); linearity_pct_fs in extracted runs, not yet done (layout is pending)
+   * - At ss_cold and 1.62 V with \|J\| = 16 uA, loops of W/L = 3 keep only 88 mV of overdrive at 3.6 uA. W/L = 2.3 restores 100 mV but raises V_SL to 1.37 V and leaves the I1 copy 0.10 V.
+     - margin
+     - Loops run near W/L = 2.3 with a wide pfet I1 copy (VSD(sat) near 0.1 V). The scale k = 0.93 lifts the smallest loop current to 3.9 uA.
+     - core bench (core_overdrive_min_mv, core_stack_margin_mv) at ss_cold
+   * - Extracted at ss_cold, the output flip and 20 um^2 mirrors put poles near 60 MHz, and the load adds a 50 MHz pole with a 66 MHz zero. The total is about 28 MHz before wiring, and no sizing reaches 50 MHz while the offset row holds.
+     - margin
+     - The flip is removed (one pole fewer) and only the loop devices are large, which puts node A near 50 MHz. The offset row takes precedence, and the 50 MHz stretch row is expected to stay unmet.
+     - bandwidth bench (bandwidth_mhz) at every corner; extracted runs, not yet done (layout is pending)
+   * - At 27 C and 1.8 V a search on the output sign alone can stop 1 LSB off. Weak-inversion pfet_01v8_lvt units make the step from code 15 to 16 non-monotonic in 9% of samples, and the DAC ends at +0.94 uA. Together this costs 30 to 90 nA of the 250 nA budget.
+     - margin
+     - The search ends by comparing codes c - 1, c and c + 1. DAC units are long pfet_01v8 or hvt devices in strong inversion. The LSB moved to I1/150 here and to I1/140 in the second review.
+     - trim bench; trim_dac block bench (dac_step_15_16_lsb); pytest case of the search on a DAC with a non-monotonic 15 to 16 step (``tests/test_trim.py``)
+   * - During a supply ramp at ss_cold, input cascode gates fed by pfet copies of I1 need vdd near 1 V. Below that the pins can't sink, and the ideal bench sources push them about 12 V above vdd through the 1 MOhm shunts.
+     - minor
+     - The input cascode bias is built in the i1 branch, so the pins sink at any supply. The bench's input and bias sources ramp with the supply.
+     - function bench (quadrant_error_pct) from a supply ramp with inputs present, at every corner
+   * - A swapped output mirror still gives inphase_ratio near 1, because that ratio divides by the signed gain.
+     - minor
+     - gain_ratio stays signed with a lower limit of 0.85, and the function row compares each signed output with its signed target.
+     - linearity bench (gain_ratio); function bench (quadrant_error_pct)
+   * - The current table left out the return mirrors (80 uA at x = y = 8 uA) and part of the i1 chain (30 uA). Power is about 410 uW, not the lower figure first listed.
+     - minor
+     - The table was corrected (the architecture, section Current and power). The 600 uW limit still holds.
+     - power bench (power_uw)
+
+A bench whose operating point converged only through ngspice's transient fallback is counted as failed, whatever figure it prints.
+
+Second review
+-------------
+
+Three more cases were found by reading the plan against the specification. They are handled in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A gain mismatch between the A and B pfet return mirrors (eA, eB) adds (eA - eB)(x^2 + y^2) to the output, which the a xy + b x + c y + d fit can't remove. At eA - eB = 12% this is about 3.5% FS at the grid corners and a false DC output near 96 nA in demodulation. The linearity and demod rows run without mismatch samples, so neither sees it.
+     - blocking
+     - The return mirrors and their nfet copies are sized for A-to-B gain match. The linearity grid runs over 20 mismatch samples as a recorded make target.
+     - ``make mismatch`` (recorded result), and the sign-off pending list until it becomes a row
+   * - The quadrature figure and the quadrant error are signed, but their rows set only an upper limit, so a large negative error would pass.
+     - minor
+     - quadrature_pct_fs and quadrant_error_pct are printed as magnitudes (the largest absolute value).
+     - demod and function benches, whose decks take abs()
+   * - With LSB = I1/150 the positive end of the trim range sat at +1.00 uA, with no margin against the ±1 uA of the specification, and no bench measured the end codes.
+     - margin
+     - The LSB is I1/140 (71.4 nA), giving -1.14 to +1.07 uA. The trim bench measures codes 0 and 31 against code 16 at each corner.
+     - trim bench (trim_range_neg_ua, trim_range_pos_ua), project rows of at least 1.0 uA

@@ -1,0 +1,85 @@
+# Total harmonic distortion
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from measure.rawfile import read_raw
+
+POINTS_PER_CYCLE = 512
+HIGHEST_HARMONIC = 10
+
+
+def harmonics(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE):
+    """Return the amplitudes of harmonics 1 to HIGHEST_HARMONIC over whole cycles from start."""
+    time, signal = _check_inputs(time, signal, frequency, start)
+
+    # Take whole cycles only, keeping a last cycle that ends a rounding error early
+    cycles = math.floor((time[-1] - start) * frequency * (1 + 1e-9))
+    if cycles < 2:
+        raise ValueError(f"only {cycles} whole cycle(s) between {start:g} s and {time[-1]:g} s")
+
+    # Resample uniformly and remove the mean
+    count = cycles * points_per_cycle
+    uniform = start + np.arange(count) / (points_per_cycle * frequency)
+    samples = np.interp(uniform, time, signal)
+    samples -= samples.mean()
+
+    # Read the harmonic bins
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / count
+    bins = cycles * np.arange(1, HIGHEST_HARMONIC + 1)
+    if bins[-1] >= len(spectrum) - 1:
+        raise ValueError(f"{points_per_cycle} points a cycle are too few for "
+                         f"harmonic {HIGHEST_HARMONIC}")
+    amplitudes = spectrum[bins]
+    swing = np.ptp(samples)
+    if swing == 0 or amplitudes[0] <= 1e-4 * swing:
+        raise ValueError("fundamental is essentially zero")
+    return amplitudes
+
+
+def thd_pct(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE):
+    amplitudes = harmonics(time, signal, frequency, start, points_per_cycle)
+    return float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def _check_inputs(time, signal, frequency, start):
+    if np.iscomplexobj(time) or np.iscomplexobj(signal):
+        raise ValueError("time and signal must be real")
+    time = np.asarray(time, dtype=float).ravel()
+    signal = np.asarray(signal, dtype=float).ravel()
+    if len(time) != len(signal) or len(time) < 2:
+        raise ValueError(f"time and signal lengths {len(time)} and {len(signal)}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("time or signal holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency must be positive, not {frequency}")
+    if not (math.isfinite(start) and time[0] <= start < time[-1]):
+        raise ValueError(f"start {start:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    return time, signal
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.thd",
+                                     description="THD of vector iout against vector time.")
+    parser.add_argument("rawfile")
+    parser.add_argument("--freq", type=float, required=True, help="fundamental in Hz")
+    parser.add_argument("--start", type=float, required=True, help="first time analysed, in s")
+    parser.add_argument("--plot", help="plot name or index when the file holds several")
+    arguments = parser.parse_args(argv)
+    try:
+        raw = read_raw(arguments.rawfile, arguments.plot)
+        value = thd_pct(raw["time"], raw["iout"], arguments.freq, arguments.start)
+    except (OSError, ValueError) as error:
+        print(f"measure.thd: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_pct = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,23 @@
+* tsuga-quad top level
+
+.subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0
+* The i1 pin is also the nfet cascode gate.
+Xbias vdd vss i1 vsl vcp vbf vbcg idac bias
+Xinput vdd vss xp xn yp yn a b i1 vcp input_mirrors
+Xcore vdd vss vsl a b da db mtl_core
+Xout vdd vss da db out vbf vbcg i1 out_mirror
+Xtrim vdd vss idac out code4 code3 code2 code1 code0 trim_dac
+
+* estimated wire loads between blocks
+Cwa a vss 10f
+Cwb b vss 10f
+Cwda da vss 10f
+Cwdb db vss 10f
+Cwout out vss 15f
+Cwsl vsl vss 10f
+Cwi1 i1 vss 20f
+Cwcp vcp vss 10f
+Cwbf vbf vss 20f
+Cwcg vbcg vss 10f
+Cwdac idac vss 5f
+.ends tsuga_quad
