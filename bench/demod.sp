@@ -9,43 +9,23 @@ Vyc yc 0 dc 0 sin(0 8 1meg)
 .control
 set num_threads=1
 
-* measure the DC gain at this corner
-op
-let now = i(vmeas)
-set zero = $&now
-alter vxc dc = 8
-alter vyc dc = 8
-op
-let now = i(vmeas)
-set ipp = $&now
-alter vyc dc = -8
-op
-let now = i(vmeas)
-set ipn = $&now
-alter vxc dc = -8
-op
-let now = i(vmeas)
-set inn = $&now
-alter vyc dc = 8
-op
-let now = i(vmeas)
-set inp = $&now
-alter vxc dc = 0
-alter vyc dc = 0
+* DC gain and zero-input output at this corner
+dc Vxc -8 8 8 Vyc -8 8 8
+let x = v(xc)*1e-6
+let y = v(yc)*1e-6
+let iout = i(vmeas)
+settype notype iout
+write demod_grid.raw x y iout
 
-* average four whole cycles after two of settling
+* in phase, then 90 degrees apart
 tran 2n 6u 0 2n
-meas tran inphase_avg avg i(vmeas) from=2u to=6u
-set inphase = $&inphase_avg
+let iout = i(vmeas)
+settype notype iout
+write demod_inphase.raw iout
 alter @vyc[sin] = [ 0 8 1meg 0 0 90 ]
 tran 2n 6u 0 2n
-meas tran quadrature_avg avg i(vmeas) from=2u to=6u
-
-* results from the earlier plots, kept in variables
-let gain_ratio = ($ipp - $ipn - $inp + $inn)/4/3.2e-6
-let inphase_ratio = $inphase/(1.6e-6*gain_ratio)
-let quadrature_pct_fs = abs(quadrature_avg - $zero)/3.2e-6*100
-echo "inphase_ratio = $&inphase_ratio"
-echo "quadrature_pct_fs = $&quadrature_pct_fs"
+let iout = i(vmeas)
+settype notype iout
+write demod_quadrature.raw iout
 .endc
 .end

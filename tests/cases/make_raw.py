@@ -95,3 +95,84 @@ def sine_file(folder, name="sine.raw", ascii=False, **options):
     time, signal = sine(**options)
     vectors = {"time": time, "iout": signal}
     return write_raw(Path(folder) / name, [("Transient Analysis", vectors)], ascii)
+
+
+def jittered_time(stop, step, seed):
+    """Return a time grid from 0 to exactly stop with steps of 0.5 to 1.5 times step."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, int(2 * stop / step) + 10) * step
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+QUADRANT_EDGES = np.array([15, 16, 17, 18]) * MICRO
+QUADRANT_IDEALS = np.array([1, -1, 1, -1]) * FULL_SCALE
+
+
+def quadrant_wave(levels=QUADRANT_IDEALS, edge=2e-9, overshoot=0.3, settling=30e-9,
+                  ripple=10e-9, ripple_frequency=25e6, seed=11):
+    """Return iout stepping to the four levels at 15, 16, 17 and 18 us, from 0 A.
+
+    Each step is a linear edge and a decaying overshoot, and every 200 ns window at the
+    end of a step holds a whole number of ripple cycles. The time grid holds both ends of
+    every edge, as ngspice places breakpoints at the corners of a PWL source.
+    """
+    time = np.union1d(jittered_time(19 * MICRO, 1e-9, seed),
+                      np.concatenate([QUADRANT_EDGES, QUADRANT_EDGES + edge]))
+    signal = ripple * np.sin(2 * np.pi * ripple_frequency * time)
+
+    # Add each step as an edge and an overshoot
+    previous = 0.0
+    for start, level in zip(QUADRANT_EDGES, levels):
+        step = level - previous
+        signal += step * np.clip((time - start) / edge, 0, 1)
+        after = np.maximum(time - start - edge, 0)
+        signal += np.where(time > start + edge, overshoot * step * np.exp(-after / settling), 0)
+        previous = level
+    return time, signal
+
+
+def function_file(folder, levels=QUADRANT_IDEALS, name="function.raw", ascii=False, **options):
+    time, signal = quadrant_wave(levels, **options)
+    vectors = {"time": time, "iout": signal}
+    return write_raw(Path(folder) / name, [("Transient Analysis", vectors)], ascii)
+
+
+DEMOD_GRID = np.array([-8, 0, 8]) * MICRO
+
+
+def demod_grid(gain=1.05, slope_x=0.02, slope_y=-0.03, offset=50e-9):
+    x, y = (values.ravel() for values in np.meshgrid(DEMOD_GRID, DEMOD_GRID, indexing="ij"))
+    return x, y, gain * x * y / (2 * BIAS_CURRENT) + slope_x * x + slope_y * y + offset
+
+
+def demod_wave(average, phase=0.0, gain=1.05, frequency=1e6, stop=6.4 * MICRO, seed=5):
+    """Return iout for 8 uA sine inputs phase degrees apart, with the given mean from 2 us.
+
+    The start-up tail has decayed by 2 us, and the partial last cycle carries a mean of its own.
+    """
+    time = jittered_time(stop, 2.5e-9, seed)
+    angle = 2 * np.pi * frequency * time
+    x = 8 * MICRO * np.sin(angle)
+    y = 8 * MICRO * np.sin(angle + np.radians(phase))
+    product = x * y - 32e-12 * np.cos(np.radians(phase))
+    signal = gain * product / (2 * BIAS_CURRENT) + 0.02 * x - 0.03 * y + average
+    return time, signal + 1e-6 * np.exp(-time / 0.15e-6)
+
+
+def demod_files(folder, gain=1.05, offset=50e-9, inphase=1.68e-6, quadrature=-270e-9,
+                center=True, ascii=False):
+    """Write the grid and both transients of the demod bench into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    x, y, iout = demod_grid(gain, offset=offset)
+    if not center:
+        keep = (x != 0) | (y != 0)
+        x, y, iout = x[keep], y[keep], iout[keep]
+    write_raw(folder / "demod_grid.raw", [("DC transfer characteristic",
+                                           {"x": x, "y": y, "iout": iout})], ascii)
+    for name, average, phase in (("inphase", inphase, 0.0), ("quadrature", quadrature, 90.0)):
+        time, signal = demod_wave(average, phase, gain)
+        write_raw(folder / f"demod_{name}.raw",
+                  [("Transient Analysis", {"time": time, "iout": signal})], ascii)
+    return folder
