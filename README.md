@@ -49,7 +49,29 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff,
 1.98 V, 125 C). Offset and trim rows hold over 20 mismatch samples at each
 corner.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Supply power, full-scale inputs, 1.8 V, 27 C (transistors) | at most 600 | 391.27 | uW | tt | met on the schematic |
+| Linearity error, worst residual of the a*xy+b*x+c*y+d fit on a 9x9 grid (extracted) | at most 4 | 0.47834 | % FS | ss_cold | met on the schematic |
+| Gain at x = y = +-8 uA, relative to xy/(2 I1) (schematic) | at least 0.85, at most 1.15 | 1.0686 |  | ss_cold | met on the schematic |
+| Output offset after trim, code found at 27 C and 1.8 V on each sample (transistors) | at most 250 | 96.624 | nA | ff_hot sample 13 | met on the schematic |
+| Bandwidth (-3 dB) from y to the output, x = 8 uA DC (extracted) | at least 20 | 25.582 | MHz | ff_hot | met on the schematic |
+| THD, x = 8 uA DC, y 8 uA peak at 1 MHz (transistors) | at most 2 | 0.42308 | % | ff_hot | met on the schematic |
+| Model DC transfer against the transistors at the same corner | at most 3 | - | % FS | - | not measured |
+| In-phase demodulation average over 1.6 uA scaled by the DC gain (transistors) | at least 0.9, at most 1.1 | 0.98664 |  | ff_hot | met on the schematic |
+| Quadrature demodulation average less the zero-input output (transistors) | at most 5 | 0.053413 | % FS | ff_hot | met on the schematic |
+| Four-quadrant product of the whole circuit at the typical corner (transistors) | at most 15 | 1.8044 | % | tt | met on the schematic |
+| Four-quadrant product of the whole circuit at every corner (transistors) | at most 15 | 9.1335 | % | ss_cold | met on the schematic |
+| Output offset before trim, mid-scale code (transistors), largest of 60 | no limit | 580.41 | nA | 60 samples | measured on the schematic (stretch) |
+| Bandwidth (-3 dB) from y to the output, stretch (extracted) | at least 50 | 25.582 | MHz | ff_hot | missed on the schematic (stretch) |
+| Linearity error at the typical corner, stretch (extracted) | at most 2 | 0.27209 | % FS | tt | met on the schematic (stretch) |
+| Trim current from code 16 down to code 0, code search at 27 C and 1.8 V (transistors) | at least 1 | 1.0986 | uA | ss_cold sample 5 | met on the schematic |
+| Trim current from code 16 up to code 31 (transistors) | at least 1 | 1.022 | uA | ss_cold sample 10 | met on the schematic |
+| Trim DAC step from code 15 to 16, in LSB (transistors) | at least 0.75, at most 1.25 | 0.86877 |  | ss_cold sample 16 | met on the schematic |
+| Linearity error over mismatch samples, for A-to-B mirror matching (transistors) | at most 4 | 3.5808 | % FS | ss_cold sample 9 | met on the schematic |
+| Saturation margin of the node A and B sinks over the four input corners (transistors) | at least 50 | 82.061 | mV | ff_hot | met on the schematic |
+| Saturation margin of the I1 copy over the loop stack (transistors) | at least 50 | 156.84 | mV | ss_cold | met on the schematic |
+| Loop overdrive at the smallest loop current, against the plan's 100 mV (transistors) | at least 100 | 71.564 | mV | ss_cold | missed on the schematic (stretch) |
 
 Rows that are not met yet, and parts that are not built, are listed in
 signoff/pending, which CI prints on every run.
