@@ -13,7 +13,7 @@ The plan of tsuga-quad was reviewed by reading and arithmetic before design work
      - Covered by
    * - With a pfet_01v8_lvt flip on the output (A_VT 10.9 mV um), the untrimmed offset sigma is 440 to 580 nA. The worst of 20 samples (1.0 to 1.2 uA) lies beyond the DAC end, and 60 to 90% of seed sets fail the trimmed row.
      - blocking
-     - The flip is removed. B's common-gate drain drives out and A's folded current goes through an nfet_01v8 mirror. Fold sources (I_F = 2.6 I1) are pfet_01v8 of 1500 um^2 or more and loop devices are near 30 um^2, which brings sigma near 220 nA (the architecture, section Offset and trim).
+     - The flip is removed. B's common-gate drain drives out and A's folded current goes through an nfet_01v8 mirror. Fold sources (I_F = 2.6 I1) are pfet_01v8 of 780 um^2 each and loop devices are 28 um^2. The worst untrimmed offset over 60 samples is 580 nA, inside the trim range.
      - trim bench (offset_trimmed_na, offset_untrimmed_na), 20 mismatch samples at tt, ss_cold and ff_hot
    * - At x = y = ±8 uA the squarers reach an inversion coefficient of 4.9 at ff_hot, and gain_ratio is 1.19 to 1.24 (1.13 to 1.17 at tt). The mobility credit of 5% assumed in the plan is not in the kit's models.
      - blocking
@@ -65,12 +65,12 @@ Three more cases were found by reading the plan against the specification. They 
      - Covered by
    * - A gain mismatch between the A and B pfet return mirrors (eA, eB) adds (eA - eB)(x^2 + y^2) to the output, which the a xy + b x + c y + d fit can't remove. At eA - eB = 12% this is about 3.5% FS at the grid corners and a false DC output near 96 nA in demodulation. The linearity and demod rows run without mismatch samples, so neither sees it.
      - blocking
-     - The return mirrors and their nfet copies are sized for A-to-B gain match. The linearity grid runs over 20 mismatch samples as a recorded make target.
-     - ``make mismatch`` (recorded result), and the sign-off pending list until it becomes a row
+     - The linearity grid runs over 20 mismatch samples at every corner as a row of the project's configuration. A fit with squared terms shows that the A and B nfet copies of one input dominate, not the pfet returns, whose area is held by the bandwidth row.
+     - row linearity_mismatch (linearity bench over 20 mismatch samples at every corner, worst 3.58% FS at ss_cold), and ``make mismatch``, which records the same grid
    * - The quadrature figure and the quadrant error are signed, but their rows set only an upper limit, so a large negative error would pass.
      - minor
      - quadrature_pct_fs and quadrant_error_pct are printed as magnitudes (the largest absolute value).
-     - demod and function benches, whose decks take abs()
+     - demod and function benches; pytest cases with errors of both signs and a wrong output sign
    * - With LSB = I1/150 the positive end of the trim range sat at +1.00 uA, with no margin against the ±1 uA of the specification, and no bench measured the end codes.
      - margin
      - The LSB is I1/140 (71.4 nA), giving -1.14 to +1.07 uA. The trim bench measures codes 0 and 31 against code 16 at each corner.
