@@ -1,5 +1,8 @@
 # tsuga-quad
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG := signoff/tsuga_quad.toml
 BENCHES := power linearity bandwidth thd demod function core trim_dac
 RUNS := doc/runs
