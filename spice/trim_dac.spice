@@ -100,4 +100,14 @@ XMHS sink vss half vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.
 XMND sink sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, 0.3 V overdrive, saturated down to out = 0.6 V at ss_cold
 XMNC out sink vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* estimated wire loads
+Cwr iref vss 10f
+Cw4 drain4 vss 8f
+Cw3 drain3 vss 5f
+Cw2 drain2 vss 3f
+Cw1 drain1 vss 2f
+Cw0 drain0 vss 2f
+Cwh half vss 8f
+Cws sink vss 3f
+
 .ends trim_dac
