@@ -4,10 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from measure.rawfile import read_raw
-from measure.surface import FULL_SCALE, gain_ratio
+from measure.surface import FULL_SCALE, gain_ratio, grid_point
 from measure.window import whole_cycles, window_average
 
 FREQUENCY = 1e6
@@ -22,14 +20,10 @@ INPHASE_AVERAGE = FULL_SCALE / 2
 
 def zero_output(x, y, iout):
     """Return iout at the grid point x = y = 0."""
-    x, y, iout = (np.asarray(values, dtype=float).ravel() for values in (x, y, iout))
-
-    # Match within a small fraction of the range because swept values carry rounding
-    tolerance = 1e-4 * max(np.max(np.abs(x)), np.max(np.abs(y)))
-    found = np.flatnonzero((np.abs(x) <= tolerance) & (np.abs(y) <= tolerance))
-    if len(found) != 1:
-        raise ValueError(f"need exactly one grid point at x = y = 0, found {len(found)}")
-    return float(iout[found[0]])
+    try:
+        return grid_point(x, y, iout, 0.0, 0.0)
+    except ValueError as error:
+        raise ValueError(f"no single grid point at x = y = 0 ({error})") from error
 
 
 def cycle_average(time, iout):

@@ -53,19 +53,23 @@ def gain_ratio(x, y, iout):
     total = 0.0
     for x_sign in (1, -1):
         for y_sign in (1, -1):
-            total += x_sign * y_sign * _corner(x, y, iout, x_sign * x_corner, y_sign * y_corner)
+            total += x_sign * y_sign * grid_point(x, y, iout, x_sign * x_corner,
+                                                       y_sign * y_corner)
     ideal = x_corner * y_corner / (2 * BIAS_CURRENT)
     return float(total / 4 / ideal)
 
 
-def _corner(x, y, iout, x_value, y_value):
+def grid_point(x, y, iout, x_value, y_value):
+    """Return iout at the one grid point (x_value, y_value)."""
+    x, y, iout = (np.asarray(values, dtype=float).ravel() for values in (x, y, iout))
+
     # Match within a small fraction of the range because swept values carry rounding
-    tolerance = 1e-4 * max(abs(x_value), abs(y_value))
+    tolerance = 1e-4 * max(np.max(np.abs(x)), np.max(np.abs(y)))
     found = np.flatnonzero((np.abs(x - x_value) <= tolerance) & (np.abs(y - y_value) <= tolerance))
     if len(found) != 1:
         raise ValueError(f"need exactly one grid point at x {x_value:g} A and y {y_value:g} A, "
                          f"found {len(found)}")
-    return iout[found[0]]
+    return float(iout[found[0]])
 
 
 def _check_inputs(x, y, iout):

@@ -1,12 +1,12 @@
 # Total harmonic distortion
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
 from measure.rawfile import read_raw
+from measure.window import _check_inputs, whole_cycles
 
 POINTS_PER_CYCLE = 512
 HIGHEST_HARMONIC = 10
@@ -14,12 +14,11 @@ HIGHEST_HARMONIC = 10
 
 def harmonics(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE):
     """Return the amplitudes of harmonics 1 to HIGHEST_HARMONIC over whole cycles from start."""
-    time, signal = _check_inputs(time, signal, frequency, start)
-
-    # Take whole cycles only, keeping a last cycle that ends a rounding error early
-    cycles = math.floor((time[-1] - start) * frequency * (1 + 1e-9))
+    time, signal = _check_inputs(time, signal)
+    start, stop = whole_cycles(time, start, frequency)
+    cycles = round((stop - start) * frequency)
     if cycles < 2:
-        raise ValueError(f"only {cycles} whole cycle(s) between {start:g} s and {time[-1]:g} s")
+        raise ValueError(f"only {cycles} whole cycle between {start:g} s and {time[-1]:g} s")
 
     # Resample uniformly and remove the mean
     count = cycles * points_per_cycle
@@ -43,24 +42,6 @@ def harmonics(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE)
 def thd_pct(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE):
     amplitudes = harmonics(time, signal, frequency, start, points_per_cycle)
     return float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
-
-
-def _check_inputs(time, signal, frequency, start):
-    if np.iscomplexobj(time) or np.iscomplexobj(signal):
-        raise ValueError("time and signal must be real")
-    time = np.asarray(time, dtype=float).ravel()
-    signal = np.asarray(signal, dtype=float).ravel()
-    if len(time) != len(signal) or len(time) < 2:
-        raise ValueError(f"time and signal lengths {len(time)} and {len(signal)}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("time or signal holds NaN or inf")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not strictly increasing")
-    if not (math.isfinite(frequency) and frequency > 0):
-        raise ValueError(f"frequency must be positive, not {frequency}")
-    if not (math.isfinite(start) and time[0] <= start < time[-1]):
-        raise ValueError(f"start {start:g} s lies outside {time[0]:g} to {time[-1]:g} s")
-    return time, signal
 
 
 def main(argv=None):
