@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.rawfile import read_raw
-from measure.window import _check_inputs, whole_cycles
+from measure.window import check_waveform, whole_cycles
 
 POINTS_PER_CYCLE = 512
 HIGHEST_HARMONIC = 10
@@ -14,7 +14,7 @@ HIGHEST_HARMONIC = 10
 
 def harmonics(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE):
     """Return the amplitudes of harmonics 1 to HIGHEST_HARMONIC over whole cycles from start."""
-    time, signal = _check_inputs(time, signal)
+    time, signal = check_waveform(time, signal)
     start, stop = whole_cycles(time, start, frequency)
     cycles = round((stop - start) * frequency)
     if cycles < 2:

@@ -7,7 +7,7 @@ import numpy as np
 
 def window_average(time, signal, start, stop):
     """Return the mean of the linearly interpolated waveform over [start, stop]."""
-    time, signal = _check_inputs(time, signal)
+    time, signal = check_waveform(time, signal)
     start, stop = _check_window(time, start, stop)
 
     # Interpolate both edges and keep the samples between them
@@ -50,7 +50,7 @@ def _check_time(time):
     return time
 
 
-def _check_inputs(time, signal):
+def check_waveform(time, signal):
     time = _check_time(time)
     if np.iscomplexobj(signal):
         raise ValueError("signal must be real")
