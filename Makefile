@@ -7,7 +7,7 @@ CONFIG := signoff/tsuga_quad.toml
 BENCHES := power linearity bandwidth thd demod function core trim_dac
 RUNS := doc/runs
 
-.PHONY: all test typical signoff mismatch clean
+.PHONY: all test typical signoff mismatch layout clean
 
 all: test typical
 
@@ -20,8 +20,22 @@ typical:
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	signoff sim $(CONFIG) trim --corner tt --samples 20
 
+# Drawn cells, built from their Magic scripts
+LAYOUTS := mtl_core out_mirror
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# Run each script in its own folder, since Magic writes beside itself, and fail
+# when no GDS comes out, since Magic exits 0 after a script error
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > magic.log 2>&1
+	test -s build/magic/$*/$*.gds || { tail -n 30 build/magic/$*/magic.log; exit 1; }
+	cp build/magic/$*/$*.gds $@
+
 # Every row at every corner, as CI runs it
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # Linearity grid over 20 mismatch samples at each corner, recorded

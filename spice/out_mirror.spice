@@ -7,14 +7,11 @@
 * small against the offset budget.
 XMFA da vbf vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=6 nf=13 ad=20.3 as=20.3 pd=144 ps=144
 XMFB db vbf vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=6 nf=13 ad=20.3 as=20.3 pd=144 ps=144
-Cwda da vss 20f
-Cwdb db vss 20f
 
 * common-gate devices
 * Same geometry as the bias replica, which carries their mid-range current.
 XMGA fa vbcg da vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
 XMGB out vbcg db vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
-Cwfa fa vss 10f
 
 * A-side fold mirror
 * Low-voltage cascode, so out can sit at vdd/2 with 0.4 V to spare.
@@ -22,6 +19,4 @@ XMKA fa vcn ka vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd
 XMBA ka fa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKO out vcn ko vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
 XMBO ko fa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwka ka vss 3f
-Cwko ko vss 3f
 .ends out_mirror
