@@ -6,6 +6,22 @@ Vdd vdd 0 {vdd}
 Vxc xc 0 0
 Vyc yc 0 0
 
+* loop device replicas
+* The core is simulated from its extracted layout, whose devices are
+* renumbered, so each loop finger's threshold is read from a replica finger
+* held at the same terminal voltages. The replicas draw their current from
+* these sources, never from the circuit.
+Eg3a g3a 0 xdut.vsl xdut.a 1
+Ed3a d3a 0 xdut.da xdut.a 1
+XMr3a d3a g3a 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=4.8 nf=1 ad=0.42 as=0.42 pd=3.19 ps=3.19
+Ea4a a4a 0 xdut.a 0 1
+XMr4a a4a a4a 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=4.8 nf=1 ad=0.42 as=0.42 pd=3.19 ps=3.19
+Eg3b g3b 0 xdut.vsl xdut.b 1
+Ed3b d3b 0 xdut.db xdut.b 1
+XMr3b d3b g3b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=4.8 nf=1 ad=0.42 as=0.42 pd=3.19 ps=3.19
+Eb4b b4b 0 xdut.b 0 1
+XMr4b b4b b4b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=4.8 nf=1 ad=0.42 as=0.42 pd=3.19 ps=3.19
+
 .control
 set num_threads=1
 set overdrive = 10
@@ -20,8 +36,8 @@ alter vyc dc = $yv
 op
 
 * loop overdrive, smallest loop current included
-foreach dev xm3a xm4a xm3b xm4b
-let od = @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vth]
+foreach dev xmr3a xmr4a xmr3b xmr4b
+let od = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vth]
 if od < $overdrive
 set overdrive = $&od
 end

@@ -64,3 +64,69 @@ the pfet return mirrors only brought the worst sample to 3.19% and cut the
 bandwidth at ff_hot from 25.6 to 11.3 MHz, so it was not kept. The row is met
 with 0.4% FS to spare and stays in the configuration over 20 samples at every
 corner.
+
+Loop devices in moderate inversion
+----------------------------------
+
+At ss, -40 C and 1.62 V the loop devices kept only 72 mV of overdrive at the
+smallest loop current, so the squarers left the strong inversion that the
+translinear law needs. A core-bench sweep at equal gate area (28 um^2) gave
+72, 85, 92, 101, 105 and 110 mV for W/L of 2.3, 1.8, 1.6, 1.4, 1.3 and 1.2.
+W/L 1.2 (5.8/4.8) was kept. It raises the loop stack by about 0.13 V, which
+the first-cut stack copy could not carry at 1.62 V, so the copy now has a
+12-finger reference of its own and saturates with about 80 mV to spare.
+
+Input copies in moderate inversion
+----------------------------------
+
+The nfet copies of each input were 24 fingers of 0.55/1 um at about 0.3 uA a
+finger, where their current mismatch goes as a large gm/I. They are now exact
+copies of their input diodes (k = 1) at W/L 3 and 7.7 um^2, in strong
+inversion, and the worst linearity of 20 mismatch samples at ss_cold fell from
+3.58% to 2.43% FS on the schematic. The strong-inversion bottoms need about
+0.3 V of drain, so their cascodes moved from vcn to the i1 pin, one
+res_high_po drop above vcn. With a 12 um resistor the sink cascodes kept only
+60 mV at ff_hot while their bottoms kept 126 mV, so the resistor was cut to
+8 um, which leaves both about 90 mV.
+
+Smaller pfet returns for bandwidth
+----------------------------------
+
+Halving the area of the pfet return mirrors (14/1 in place of 28/2) raised the
+bandwidth at ff_hot from 25.2 to 30.4 MHz on the schematic, but the worst
+linearity of 20 mismatch samples at ss_cold rose from 2.43% to 3.57% FS. The
+returns carry half of each J, so their mismatch weighs as much as the copies'.
+The change was not kept.
+
+Device probes on an extracted cell
+----------------------------------
+
+Once mtl_core was simulated from its extracted layout, the core bench stopped
+with ``no such device or model name m.xdut.xcore.xm3a...``, because the
+extracted devices are renumbered fingers. Each loop finger's threshold is now
+read from a replica finger in the bench, held at the same terminal voltages by
+controlled sources that draw nothing from the circuit.
+
+Dummies that LVS kept
+---------------------
+
+The first out_mirror layout ended the fold row with dummies that shared the
+end drain diffusion, so their drain and source sat on da while the gate sat on
+vdd, and LVS counted four pfets against two. LVS drops a dummy only when its
+drain, gate and source share one net. The fold dummies now stand on their own
+diffusion 0.3 um from the row, tied wholly to vdd.
+
+Metal3 track short of its via
+-----------------------------
+
+The first mtl_core layout failed Magic's met3.4 rule because the d5b track
+started at x = -5.98 um while the drop from the d5b drain landed at
+x = -16.45 um. The track now starts at -16.75 um.
+
+Plain ngspice runs of the loop fingers
+--------------------------------------
+
+A deck run through ngspice without the kit's compatibility setting
+(``set ngbehavior=hsa``) stops with ``Pclm is not positive`` on a loop finger
+(w=2.9, l=4.8). Every bench runs under signoff's start-up file, which sets it,
+and a deck that you run by hand needs the same line in its .spiceinit.

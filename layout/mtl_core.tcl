@@ -1,0 +1,228 @@
+# mtl_core layout
+
+puts "mtl_core: placing devices"
+drc off
+load mtl_core
+
+# Paint one rectangle, in um
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Draw a tap with its contacts inset 0.12 and metal1 over them
+proc tap {diffusion contact x0 y0 x1 y1} {
+    rect $diffusion $x0 $y0 $x1 $y1
+    set cx0 [expr {$x0 + 0.12}]
+    set cy0 [expr {$y0 + 0.12}]
+    set cx1 [expr {$x1 - 0.12}]
+    set cy1 [expr {$y1 - 0.12}]
+    rect $contact $cx0 $cy0 $cx1 $cy1
+    rect li [expr {$cx0 - 0.08}] [expr {$cy0 - 0.08}] [expr {$cx1 + 0.08}] [expr {$cy1 + 0.08}]
+    rect mcon $cx0 $cy0 $cx1 $cy1
+    rect m1 [expr {$cx0 - 0.08}] [expr {$cy0 - 0.08}] [expr {$cx1 + 0.08}] [expr {$cy1 + 0.08}]
+}
+
+# Net landings: metal3 tracks, and the vss rail on metal1
+set landing {
+    vsl {5.0 m3} da {6.0 m3} db {6.0 m3}
+    mid {-5.5 m3} d5a {-6.5 m3} a {-7.5 m3} b {-8.5 m3} d5b {-9.5 m3}
+    vss {-14.955 m1}
+}
+
+# Drop on metal2 from metal1 at (x, y) to the landing of a net
+proc drop {x y net} {
+    global landing
+    lassign [dict get $landing $net] end layer
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] [expr {min($y, $end) - 0.24}] [expr {$x + 0.15}] [expr {max($y, $end) + 0.24}]
+    if {$layer eq "m3"} {
+        via2 $x $end
+    } else {
+        via1 $x $end
+    }
+}
+
+# Place a device by the centre of its diffusion. The generator centres the
+# cell on its poly, which leaves the diffusion 0.155 um low once the bottom
+# gate contact is left out.
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um [expr {$y + 0.155}]um
+}
+
+proc pin {name index layer x y} {
+    box values [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    label $name c $layer
+    port make $index
+}
+
+# Generate the devices, gates contacted on top only
+set device sky130::sky130_fd_pr__nfet_01v8_lvt
+set pocket [magic::gencell_makecell $device w 2.9 l 4.8 nf 4 guard 0 topc 1 botc 0]
+set pair [magic::gencell_makecell $device w 2.9 l 4.8 nf 2 guard 0 topc 1 botc 0]
+set dummy [magic::gencell_makecell $device w 2.9 l 4.8 nf 1 guard 0 topc 1 botc 0]
+set copy [magic::gencell_makecell $device w 8 l 1 nf 2 guard 0 topc 1 botc 0]
+set pitch 5.09
+
+# Place the pockets M3A, M1 and M3B
+# Each p-well holds one device, drain in the middle and a dummy finger at
+# both ends, so the three see the same neighbours. Separate wells can't
+# interleave, so M3A and M3B are mirrored about M1 to put their common
+# centroid on M1's. The strap drops miss every drop that rises from the vss
+# row.
+foreach {x source drain drops} {-22.7 a da -27.79 0 mid vsl {-9.0 9.0} 22.7 b db 27.79} {
+    place $pocket $x 0
+
+    # Strap the source strips below the fingers
+    foreach k {-2 -1 1 2} {
+        set s [expr {$x + $k * $pitch}]
+        rect m1 [expr {$s - 0.115}] -2.0 [expr {$s + 0.115}] -1.4
+    }
+    rect m1 [expr {$x - 10.295}] -2.0 [expr {$x + 10.295}] -1.7
+    foreach d $drops {
+        drop $d -1.85 $source
+    }
+
+    # Tie each dummy gate to the outer strip beside it
+    rect m1 [expr {$x - 10.295}] 1.4 [expr {$x - 9.78}] 1.84
+    rect m1 [expr {$x + 9.78}] 1.4 [expr {$x + 10.295}] 1.84
+
+    # Join the active gates over the drain and rise to vsl
+    rect m1 [expr {$x - 4.925}] 1.61 [expr {$x + 4.925}] 1.84
+    foreach g [list [expr {$x - 2.545}] [expr {$x + 2.545}]] {
+        rect m1 [expr {$g - 0.25}] 1.61 [expr {$g + 0.25}] 2.05
+        drop $g 1.85 vsl
+    }
+    if {$drain eq "vsl"} {
+        rect m1 -0.115 1.4 0.115 1.65
+    } else {
+        rect m1 [expr {$x - 0.145}] -1.45 [expr {$x + 0.145}] 1.45
+        drop $x 0.9 $drain
+    }
+
+    # Add the pocket tap on its own strip
+    tap psd psc [expr {$x - 10.3}] -2.75 [expr {$x + 10.3}] -2.34
+}
+
+# Tie each pocket to its own source
+drop -32.7 -2.545 a
+drop 0 -2.545 mid
+drop 32.7 -2.545 b
+
+# Surround the pockets with an n-well ring and strips to vdd
+rect dnwell -34.6 -4.1 34.6 3.2
+rect nwell -35.1 -4.6 35.1 3.7
+foreach x {-22.7 0 22.7} {
+    rect pwell [expr {$x - 10.7}] -2.9 [expr {$x + 10.7}] 2.0
+}
+tap nsd nsc -34.455 2.395 34.455 2.805
+tap nsd nsc -34.455 -3.705 34.455 -3.295
+tap nsd nsc -34.455 -3.705 -34.045 2.805
+tap nsd nsc 34.045 -3.705 34.455 2.805
+
+# Place M6A and M6B beside the pockets, drain in the middle
+foreach {x drain source} {-37.5 da d5a 37.5 db d5b} {
+    place $copy $x 0
+    set side [expr {$x < 0 ? -1 : 1}]
+
+    # Join the gates and rise to vsl
+    rect m1 [expr {$x - 1.125}] 4.16 [expr {$x + 1.125}] 4.39
+    set g [expr {$x - $side * 0.645}]
+    rect m1 [expr {$g - 0.25}] 4.16 [expr {$g + 0.25}] 4.6
+    drop $g 4.4 vsl
+
+    rect m1 [expr {$x - 0.145}] -4.0 [expr {$x + 0.145}] 4.0
+    drop $x 3.0 $drain
+
+    # Strap the sources below the fingers
+    foreach s [list [expr {$x - 1.29}] [expr {$x + 1.29}]] {
+        rect m1 [expr {$s - 0.115}] -4.25 [expr {$s + 0.115}] -3.95
+    }
+    rect m1 [expr {$x - 1.405}] -4.54 [expr {$x + 1.405}] -4.2
+    drop $x -4.37 $source
+
+    set t [expr {$x + $side * 1.94}]
+    tap psd psc [expr {$t - 0.205}] -4.0 [expr {$t + 0.205}] 4.0
+    drop $t -3.5 vss
+}
+
+# Place the vss row: M4A M5B M2 M5A M4B, then mirrored
+# Every device has one finger in each half, so every centroid, A's and B's
+# alike, sits on the axis, and a linear gradient leaves the M4-to-M5 copy
+# and the loop sums the same for A and B. The fingers of a pair share their
+# vss source and the diffusion breaks between pairs, so each finger sees the
+# same diffusion edges. Each pair lists its drains and gates left to right.
+set row -13.0
+set pairs {
+    -21.54 {a a b d5b}
+    -10.77 {mid mid a d5a}
+    0      {b b b b}
+    10.77  {d5a a mid mid}
+    21.54  {d5b b a a}
+}
+foreach {x nets} $pairs {
+    place $pair $x $row
+    lassign $nets left_drain left_gate right_gate right_drain
+    foreach {s net} [list [expr {$x - $pitch}] $left_drain [expr {$x + $pitch}] $right_drain] {
+        rect m1 [expr {$s - 0.145}] [expr {$row - 1.45}] [expr {$s + 0.145}] [expr {$row + 1.45}]
+        drop $s [expr {$row + 0.9}] $net
+    }
+    foreach {g net} [list [expr {$x - 2.545}] $left_gate [expr {$x + 2.545}] $right_gate] {
+        rect m1 [expr {$g - 0.25}] [expr {$row + 1.61}] [expr {$g + 0.25}] [expr {$row + 2.05}]
+        drop $g [expr {$row + 1.85}] $net
+    }
+    rect m1 [expr {$x - 0.115}] [expr {$row - 1.8}] [expr {$x + 0.115}] [expr {$row - 1.4}]
+}
+
+# Add a dummy at each row end, every terminal on vss
+foreach x {-29.765 29.765} {
+    place $dummy $x $row
+    foreach s [list [expr {$x - 2.545}] [expr {$x + 2.545}]] {
+        rect m1 [expr {$s - 0.115}] [expr {$row - 1.8}] [expr {$s + 0.115}] [expr {$row - 1.4}]
+    }
+    set outer [expr {$x + ($x < 0 ? -2.545 : 2.545)}]
+    set inner [expr {$x + ($x < 0 ? -2.03 : 2.03)}]
+    rect m1 [expr {min($outer, $inner) - 0.115}] [expr {$row + 1.4}] [expr {max($outer, $inner) + 0.115}] [expr {$row + 1.84}]
+}
+tap psd psc -39.645 -15.16 39.645 -14.75
+
+puts "mtl_core: drawing tracks"
+
+# Draw the tracks
+# da and db share one track, mirrored. a and b run on neighbouring tracks of
+# equal length, each with six drops from the row, two from its pocket, and
+# d5a or d5b on its far side.
+rect m3 -38.445 4.75 38.445 5.25
+rect m3 -37.8 5.75 -22.4 6.25
+rect m3 22.4 5.75 37.8 6.25
+rect m3 -16.16 -5.75 16.16 -5.25
+rect m3 -33.0 -7.75 33.0 -7.25
+rect m3 -33.0 -8.75 33.0 -8.25
+rect m3 -16.75 -9.75 37.8 -9.25
+
+# Run d5a on to x = 16.75, the mirror of d5b, so that a beside d5a and b
+# beside d5b couple over equal lengths.
+rect m3 -37.8 -6.75 16.75 -6.25
+
+# Label the ports
+pin vdd 1 m1 0 2.6
+pin vss 2 m1 0 -14.955
+pin vsl 3 m3 0 5.0
+pin a 4 m3 0 -7.5
+pin b 5 m3 0 -8.5
+pin da 6 m3 -30.0 6.0
+pin db 7 m3 30.0 6.0
+
+puts "mtl_core: writing mtl_core.gds"
+select top cell
+gds write mtl_core
+quit -noprompt
