@@ -75,3 +75,63 @@ Three more cases were found by reading the plan against the specification. They 
      - margin
      - The LSB is I1/140 (71.4 nA), giving -1.14 to +1.07 uA. The trim bench measures codes 0 and 31 against code 16 at each corner.
      - trim bench (trim_range_neg_ua, trim_range_pos_ua), project rows of at least 1.0 uA
+
+Review of the first cut
+-----------------------
+
+The first cut was then read netlist by netlist and run at its corners, at four crossings of the supply and temperature ranges and over 60 mismatch samples, and the amended plan was reviewed by reading and single-device runs. Figures in the last column are from the sign-off run ``signoff run signoff/tsuga_quad.toml`` with mtl_core and out_mirror extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - At ss, -40 C and 1.62 V the loop devices keep 72 mV of overdrive at the smallest loop current (96 mV at tt, 73 mV at ff, -40 C, 1.98 V), short of the 100 mV that strong inversion needs.
+     - blocking
+     - The loop W/L was chosen from a core-bench sweep at ss_cold at equal area (72 mV at 2.3 up to 110 mV at 1.2). The loops are 5.8/4.8. The overdrive row is binding at every corner.
+     - row core_overdrive (core bench), every corner, worst 106 mV at ss_cold
+   * - The linearity grid over 20 mismatch samples reaches 3.58% FS at ss_cold and 3.70% at ff, -40 C, 1.98 V. The A-side and B-side nfet copies of one input run in moderate inversion and dominate.
+     - margin
+     - The input copies are exact strong-inversion copies of their diodes (W/L 3, 7.7 um^2, k = 1). The pfet returns keep their area, because halving it raised the worst sample to 3.57% (see the design failures). The project row is tightened from 4 to 3% FS.
+     - row linearity_mismatch, 20 samples at every corner, worst 2.07% FS at ss_cold
+   * - The gain ratio over 20 samples at ss_cold reaches 1.128 with a sigma near 2.8%, so a part a little further out leaves the band of ±15%.
+     - margin
+     - A project row holds the gain of every sample. With the W/L 1.2 loops, k = 1 centres the nominal gain over the corners (0.92 at ff_hot, 1.01 at tt, 1.08 at ss_cold).
+     - row gain_mismatch, 20 samples at every corner, 0.896 to 1.115
+   * - M1 and M2 sit in the bias block, away from the loop devices whose VGS they must match, so layout distance adds a gain error and an (x^2 + y^2) term between the loops.
+     - margin
+     - M1 and M2 are in mtl_core, in one common-centroid array with the six other loop devices. The bias block keeps the pfet copy that feeds vsl.
+     - LVS of mtl_core (signoff/mtl_core.toml); row linearity_mismatch with the core extracted
+   * - W/L 1.2 costs about 134 mV of stack at ss, -40 C, which would leave the first-cut I1 copy about 23 mV.
+     - blocking
+     - The stack copy has a 12-finger reference of its own (10/6 fingers, 0.83 uA each), so it no longer shares the fold reference's overdrive.
+     - row core_stack_margin (core bench), worst 79 mV at ss_cold
+   * - With the cascodes on vcn, a strong-inversion copy would lose saturation at ff, 125 C and x = y = -8 uA.
+     - blocking
+     - The input mirror cascodes sit on the i1 pin, one res_high_po drop (about 80 mV) above vcn. The run showed node A at 0.53 V there, not 0.36 V, because the W/L 1.2 loops raise VGS4, so the sink cascode rather than its bottom was the limit. The resistor length balances the two.
+     - row core_sink_margin (core bench), worst 92 mV at ff_hot; row linearity at ff_hot
+   * - Copies of 52.8 um^2 at L = 7 um would put three 294 fF gates on each input node, a pole at 9 to 13 MHz.
+     - blocking
+     - The copies are 7.7 um^2. The phase of the input node at 20 MHz puts its pole near 115 MHz at ff_hot, and the pfet return and the summing nodes now set the bandwidth.
+     - row bandwidth, extracted, worst 22.8 MHz at ff_hot
+   * - A planted fault in the schematic of a drawn cell changes nothing, because that cell is simulated from its extracted layout.
+     - blocking
+     - The fault that must move a figure of the model goes in input_mirrors, which stays schematic. The model is not built yet, so this fault is open and listed in signoff/pending.
+     - open (signoff/pending)
+   * - The A-to-B budget missed the square's factor 2, so the pfet returns alone give about 2.6% between A and B.
+     - margin
+     - The budget is shared out over the copies and the returns with the factor 2. The returns keep their 56 um^2 for that reason.
+     - row linearity_mismatch, 20 samples at every corner
+   * - The core bench read each loop device's threshold by its instance name, which an extracted cell does not keep.
+     - minor
+     - The bench reads the threshold of a replica finger held at the same terminal voltages.
+     - core bench on the extracted core, every corner
+   * - At the crossings of the supply and temperature ranges the squarer's gain follows the loops' inversion level, so the mtl_core cell row (squarer error at J = ±16 uA, at most 5% FS) reaches 10.2% FS at ff, 1.98 V, -40 C and 8.1% at ss, 1.62 V, 125 C.
+     - margin
+     - None in this design. The whole circuit meets every row at each crossing (gain 0.94 to 1.04, linearity 0.73% FS at most, bandwidth 22.6 MHz at least), and the miss is listed in signoff/pending.
+     - ``make crossings`` (doc/runs/crossings.txt)
+
+The extracted mtl_core holds its p-well pockets over deep n-well as capacitance, with no diode, so the false operating point of the kit's pw2dn model does not come back. This was checked once on the extracted cell in its bench at tt with J = +16 uA: the vsl feed, M1 and M2 each carry 10.572 uA, and the currents at nodes a, da and d5a close to within 4 pA.
