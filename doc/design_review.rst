@@ -131,7 +131,7 @@ The first cut was then read netlist by netlist and run at its corners, at four c
      - core bench on the extracted core, every corner
    * - At the crossings of the supply and temperature ranges the squarer's gain follows the loops' inversion level, so the mtl_core cell row (squarer error at J = ±16 uA, at most 5% FS) reaches 10.2% FS at ff, 1.98 V, -40 C and 8.1% at ss, 1.62 V, 125 C.
      - margin
-     - None in this design. The whole circuit meets every row at each crossing (gain 0.94 to 1.04, linearity 0.73% FS at most, bandwidth 22.6 MHz at least), and the miss is listed in signoff/pending.
+     - None in this design. At each crossing the whole circuit stays inside every limit that its shortest benches measure (gain 0.93 to 1.07, linearity 0.87% FS at most, bandwidth 22.6 MHz at least, loop overdrive 107 mV, sink margin 67 mV and stack margin 74 mV at least), and the miss is listed in signoff/pending.
      - ``make crossings`` (doc/runs/crossings.txt)
 
 The extracted mtl_core holds its p-well pockets over deep n-well as capacitance, with no diode, so the false operating point of the kit's pw2dn model does not come back. This was checked once on the extracted cell in its bench at tt with J = +16 uA: the vsl feed, M1 and M2 each carry 10.572 uA, and the currents at nodes a, da and d5a close to within 4 pA.

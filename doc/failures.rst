@@ -20,9 +20,11 @@ False operating point from the p-well diode
 
 With the kit's pw2dn diode on the isolated p-well of M1, the operating point
 put 15 uA into M2 and 9.7 uA into M1, which share one branch. ngspice accepted
-a point that breaks Kirchhoff's current law by 5 uA. The p-well to deep n-well
-junctions of M1, M3A and M3B are now lumped into the estimated load on their
-nodes (about 40 fF), so no diode element is placed.
+a point that breaks Kirchhoff's current law by 5 uA. No diode element is
+placed. The schematic first lumped the junctions of M1, M3A and M3B into the
+estimated load on their nodes (about 40 fF), and the drawn core now takes them
+from its extracted layout, which Magic writes as capacitance only (about
+18 fF on each of a, b and mid).
 
 Unconnected cascode gate
 ------------------------
@@ -70,8 +72,11 @@ Loop devices in moderate inversion
 
 At ss, -40 C and 1.62 V the loop devices kept only 72 mV of overdrive at the
 smallest loop current, so the squarers left the strong inversion that the
-translinear law needs. A core-bench sweep at equal gate area (28 um^2) gave
-72, 85, 92, 101, 105 and 110 mV for W/L of 2.3, 1.8, 1.6, 1.4, 1.3 and 1.2.
+translinear law needs. The core bench at ss_cold
+(``signoff sim signoff/tsuga_quad.toml core --corner ss_cold``), run once on a
+copy of the project for each loop W/L at equal gate area (28 um^2), gave 72,
+85, 92, 101, 105 and 110 mV for W/L of 2.3, 1.8, 1.6, 1.4, 1.3 and 1.2, on
+the schematic with k = 0.96.
 W/L 1.2 (5.8/4.8) was kept. It raises the loop stack by about 0.13 V, which
 the first-cut stack copy could not carry at 1.62 V, so the copy now has a
 12-finger reference of its own and saturates with about 80 mV to spare.
@@ -83,7 +88,8 @@ The nfet copies of each input were 24 fingers of 0.55/1 um at about 0.3 uA a
 finger, where their current mismatch goes as a large gm/I. They are now exact
 copies of their input diodes (k = 1) at W/L 3 and 7.7 um^2, in strong
 inversion, and the worst linearity of 20 mismatch samples at ss_cold fell from
-3.58% to 2.43% FS on the schematic. The strong-inversion bottoms need about
+3.58% to 2.43% FS on the schematic (``signoff sim signoff/tsuga_quad.toml
+linearity --corner ss_cold --samples 20``, before the cells were drawn). The strong-inversion bottoms need about
 0.3 V of drain, so their cascodes moved from vcn to the i1 pin, one
 res_high_po drop above vcn. With a 12 um resistor the sink cascodes kept only
 60 mV at ff_hot while their bottoms kept 126 mV, so the resistor was cut to
