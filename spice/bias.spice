@@ -4,8 +4,8 @@
 
 * i1 diode
 * Ten 0.84/8 units at 1 uA each: the unit of every nfet copy below. The pin
-* sits one resistor drop above the diode, and serves as the cascode gate of
-* the input mirrors, whose strong-inversion bottoms need about 0.1 V more
+* sits one resistor drop (about 80 mV) above the diode, and serves as the
+* cascode gate of the input mirrors, whose strong-inversion bottoms need more
 * drain than vcn leaves them. Building both in the i1 branch lets the pins
 * sink as soon as I1 flows, before any pfet mirror is on.
 XRc i1 vcn vss sky130_fd_pr__res_high_po w=0.35 l=8
@@ -45,14 +45,14 @@ XMnr4 vbcg vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244
 XMnd idac vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * fold reference
-* 10/6 fingers: five here, five in the stack copy, thirteen in each fold source.
+* 10/6 fingers: five here and thirteen in each fold source.
 XMpf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=6 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
 Cwf vbf vss 20f
 
 * loop voltage stack
-* Own 12-finger reference, so the copy runs at 0.83 uA a finger and saturates
-* with about 0.09 V at ss and -40 C under the taller stack of the
-* strong-inversion loops. Sharing the fold reference would tie its overdrive
+* Own 12-finger reference, so the copy runs at 0.83 uA a finger and keeps
+* about 80 mV of saturation margin at ss and -40 C under the taller stack of
+* the strong-inversion loops. Sharing the fold reference would tie its overdrive
 * to the fold sources'.
 XMns0 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMns1 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
