@@ -111,7 +111,7 @@ The first cut was then read netlist by netlist and run at its corners, at four c
      - row core_stack_margin (core bench), worst 79 mV at ss_cold
    * - With the cascodes on vcn, a strong-inversion copy would lose saturation at ff, 125 C and x = y = -8 uA.
      - blocking
-     - The input mirror cascodes sit on the i1 pin, one res_high_po drop (about 80 mV) above vcn. The run showed node A at 0.53 V there, not 0.36 V, because the W/L 1.2 loops raise VGS4, so the sink cascode rather than its bottom was the limit. The resistor length balances the two.
+     - The input mirror cascodes sit on the i1 pin, one res_high_po drop (about 90 mV at tt) above vcn. The run showed node A at 0.53 V there, not 0.36 V, because the W/L 1.2 loops raise VGS4, so the sink cascode rather than its bottom was the limit. The resistor length balances the two.
      - row core_sink_margin (core bench), worst 92 mV at ff_hot; row linearity at ff_hot
    * - Copies of 52.8 um^2 at L = 7 um would put three 294 fF gates on each input node, a pole at 9 to 13 MHz.
      - blocking

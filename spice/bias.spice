@@ -4,7 +4,7 @@
 
 * i1 diode
 * Ten 0.84/8 units at 1 uA each: the unit of every nfet copy below. The pin
-* sits one resistor drop (about 80 mV) above the diode, and serves as the
+* sits one resistor drop (about 90 mV at tt) above the diode, and serves as the
 * cascode gate of the input mirrors, whose strong-inversion bottoms need more
 * drain than vcn leaves them. Building both in the i1 branch lets the pins
 * sink as soon as I1 flows, before any pfet mirror is on.

@@ -101,7 +101,7 @@ and that miss is listed there too.
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | deep n-well tied to vdd |
-| i1 | current in | 10 uA into the pin | sits one nfet VGS and about 80 mV above vss |
+| i1 | current in | 10 uA into the pin | sits one nfet VGS and about 90 mV above vss |
 | xp, xn | current in | 8 uA ± x/2 each | x = I(xp) - I(xn), ±8 uA full scale |
 | yp, yn | current in | 8 uA ± y/2 each | y = I(yp) - I(yn), ±8 uA full scale |
 | out | current out | 3.2 uA full scale | positive into a load at vdd/2 |
