@@ -119,8 +119,8 @@ The first cut was then read netlist by netlist and run at its corners, at four c
      - row bandwidth, extracted, worst 22.8 MHz at ff_hot
    * - A planted fault in the schematic of a drawn cell changes nothing, because that cell is simulated from its extracted layout.
      - blocking
-     - The fault that must move a figure of the model goes in input_mirrors, which stays schematic. The model is not built yet, so this fault is open and listed in signoff/pending.
-     - open (signoff/pending)
+     - The fault that must move a figure of the model goes in input_mirrors, which stays schematic. The patch draws the copy of yp into the A return at four times its length and width, whose gate loads the yp node. The model's fitted pole then falls below 20 MHz at every corner (14.6 to 19.0 MHz, against 23.7 to 34.1 MHz without the fault, in the sign-off run).
+     - fault long_y_copy on row model_bandwidth (model bench), caught at every corner
    * - The A-to-B budget missed the square's factor 2, so the pfet returns alone give about 2.6% between A and B.
      - margin
      - The budget is shared out over the copies and the returns with the factor 2. The returns keep their 56 um^2 for that reason.

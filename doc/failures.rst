@@ -136,3 +136,14 @@ A deck run through ngspice without the kit's compatibility setting
 (``set ngbehavior=hsa``) stops with ``Pclm is not positive`` on a loop finger
 (w=2.9, l=4.8). Every bench runs under signoff's start-up file, which sets it,
 and a deck that you run by hand needs the same line in its .spiceinit.
+
+Model fitted to the bench's input values
+----------------------------------------
+
+The first model fit used x and y as the bench sets them, and the compiled model
+then missed the transistors by 1.98% FS at tt, against 0.07% FS for the fit
+itself. The bench's 1 MOhm shunts divert about 1% of x and y, because the two
+pins of a pair sit at different voltages, while the model senses the current
+that reaches its pins. The fit now takes x and y as the pin currents, the bench
+value less the current through each shunt, and the model then agrees with the
+transistors to 0.09% FS at tt.

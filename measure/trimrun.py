@@ -2,28 +2,19 @@
 
 import os
 import sys
-from pathlib import Path
 
-from measure.ngshared import NgspiceError, Session
+from measure.harness import harness_deck, start_session
+from measure.ngshared import NgspiceError
 from measure.trim import search, trim_ranges
 
-ROOT = Path(__file__).resolve().parent.parent
 SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 CODE_PINS = ("code4", "code3", "code2", "code1", "code0")
 
 
 def deck(header, netlist):
-    """Return the deck lines: the whole circuit in the common bench harness."""
-    return ["* tsuga-quad trim search",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {ROOT / 'spice' / 'tsuga_quad.spice'}",
-            f".include {ROOT / 'bench' / 'harness.spice'}",
-            "Vdd vdd 0 {vdd}",
-            "Vxc xc 0 0",
-            "Vyc yc 0 0",
-            ".end"]
+    return harness_deck("tsuga-quad trim search", header, netlist,
+                        ["Vdd vdd 0 {vdd}", "Vxc xc 0 0", "Vyc yc 0 0"])
 
 
 class Bench:
@@ -52,9 +43,7 @@ def run(environment):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
         if not environment.get(name):
             raise RuntimeError(f"{name} is not set")
-    session = Session()
-    for setting in ("ng_nomodcheck", "norefvalue", "ngbehavior=hsa"):
-        session.command(f"set {setting}")
+    session = start_session()
     session.load(deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]))
     bench = Bench(session)
 

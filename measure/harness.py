@@ -1,0 +1,26 @@
+# Whole circuit in the bench harness
+
+from pathlib import Path
+
+from measure.ngshared import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def harness_deck(title, header, netlist, sources):
+    """Return the whole circuit in the common bench harness, with the bench's own sources."""
+    return [f"* {title}",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {ROOT / 'spice' / 'tsuga_quad.spice'}",
+            f".include {ROOT / 'bench' / 'harness.spice'}",
+            *sources,
+            ".end"]
+
+
+def start_session():
+    """Return an ngspice session with the kit's compatibility settings, before any circuit."""
+    session = Session()
+    for setting in ("ng_nomodcheck", "norefvalue", "ngbehavior=hsa"):
+        session.command(f"set {setting}")
+    return session
