@@ -15,5 +15,7 @@ let edge_db = low_db - 3
 meas ac f3db when gain_db=edge_db fall=1
 let bandwidth_mhz = f3db/1e6
 echo "bandwidth_mhz = $&bandwidth_mhz"
+let igain = i(vmeas)
+write bandwidth.raw igain
 .endc
 .end
