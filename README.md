@@ -46,14 +46,16 @@ Magic scripts and simulated from their extracted layouts.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/tsuga_quad.toml` on
-24 December 2026 (build/signoff/tsuga_quad/spec/table.md). Every figure comes
-from the whole circuit with mtl_core and out_mirror simulated from their
-extracted layouts (capacitance only), and bias, input_mirrors and trim_dac
-from their schematics with junction areas and estimated wire loads. signoff's
-own table calls such a figure "met on the schematic", because three blocks are
-not drawn. There is no model yet. Corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). Rows with samples hold over 20
-mismatch samples at each corner.
+24 December 2026 (build/signoff/tsuga_quad/spec/table.md), which ended in
+SIGNOFF PASS. Every figure comes from the whole circuit with mtl_core and
+out_mirror simulated from their extracted layouts (capacitance only), and
+bias, input_mirrors and trim_dac from their schematics with junction areas and
+estimated wire loads. signoff's own table calls such a figure "met on the
+schematic", because three blocks are not drawn. The model rows compare the
+Verilog-A model, fitted at each corner, with those transistors. Corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
+Rows with samples hold over 20 mismatch samples at each corner. The datasheet,
+doc/datasheet.md, gives the typical figures and more.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -63,7 +65,7 @@ mismatch samples at each corner.
 | Output offset after trim, code found at 27 C and 1.8 V on each sample | at most 250 | 125.7 | nA | ss_cold sample 1 | met |
 | Bandwidth (-3 dB) from y to the output, x = 8 uA DC | at least 20 | 22.8 | MHz | ff_hot | met |
 | THD, x = 8 uA DC, y 8 uA peak at 1 MHz | at most 2 | 0.49 | % | ff_hot | met |
-| Model DC transfer against the transistors at the same corner | at most 3 | - | % FS | - | not measured |
+| Model DC transfer against the transistors at the same corner | at most 3 | 0.32 | % FS | ff_hot | met |
 | In-phase demodulation average over 1.6 uA scaled by the DC gain | 0.9 to 1.1 | 0.982 | | ff_hot | met |
 | Quadrature demodulation average less the zero-input output | at most 5 | 0.082 | % FS | ff_hot | met |
 | Four-quadrant product of the whole circuit at the typical corner | at most 15 | 2.0 | % | tt | met |
@@ -79,6 +81,7 @@ mismatch samples at each corner.
 | Saturation margin of the node A and B sinks over the four input corners | at least 50 | 92 | mV | ff_hot | met |
 | Saturation margin of the I1 copy over the loop stack | at least 50 | 79 | mV | ss_cold | met |
 | Loop overdrive at the smallest loop current | at least 100 | 106 | mV | ss_cold | met |
+| Pole of the fitted model, from y with x = 8 uA DC | at least 20 | 23.7 | MHz | ff_hot | met |
 
 The two drawn cells also have configurations of their own, each with zero DRC
 errors (Magic's full rules and the kit's KLayout deck), an LVS match and one
@@ -94,14 +97,14 @@ Rows that are not met yet, and parts that are not built, are listed in
 signoff/pending, which CI prints on every run. The squarer row of mtl_core is
 met at the three corners but not at four crossings of the supply and
 temperature ranges, recorded by `make crossings` in doc/runs/crossings.txt,
-and that miss is listed there too.
+and that miss is listed there as a row of the project's own.
 
 ## Pins
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | deep n-well tied to vdd |
-| i1 | current in | 10 uA into the pin | sits one nfet VGS and about 90 mV above vss |
+| i1 | current in | 10 uA into the pin | sits at 0.89 to 0.98 V (one nfet VGS and a resistor drop) |
 | xp, xn | current in | 8 uA ± x/2 each | x = I(xp) - I(xn), ±8 uA full scale |
 | yp, yn | current in | 8 uA ± y/2 each | y = I(yp) - I(yn), ±8 uA full scale |
 | out | current out | 3.2 uA full scale | positive into a load at vdd/2 |
@@ -113,8 +116,9 @@ You need the sign-off command `signoff`, which this project relies on and does
 not contain. Its last line is the verdict, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in signoff/pending. You also need ngspice 45 with its shared
-library (libngspice), Magic, Netgen and KLayout, Python 3.11 with numpy and
-pytest, and the sky130A PDK under $PDK_ROOT.
+library (libngspice), Magic, Netgen, KLayout, OpenVAF, Python 3.11 with the
+packages of requirements.txt (numpy, pytest, and matplotlib for the plots),
+and the sky130A PDK under $PDK_ROOT.
 
 On a fresh machine, run the whole circuit at the typical corner, bench by bench,
 which prints every figure and the rows they feed:
@@ -126,11 +130,22 @@ and the tests of the measurement code:
     make test
 
 `make layout` builds the GDS of the drawn cells from their scripts into
-build/gds/. `make signoff` builds them and runs every row at every corner as
-CI does (about 5 minutes on 8 cores). Two targets record runs that CI does not
-make, in doc/runs/: `make mismatch` runs the linearity grid over 20 mismatch
-samples at each corner, and `make crossings` runs the shortest bench of each
-block at the crossings of the supply, temperature and passive ranges.
+build/gds/, and `make model` compiles the Verilog-A model into
+build/tsuga_quad.osdi. `make signoff` builds both and runs every row at every
+corner as CI does (about 7 minutes on 8 cores).
+
+These targets record runs that CI does not make, failures too, each in
+doc/runs/ under its own name:
+
+| Target | Run |
+|---|---|
+| `make mismatch` | the linearity grid over 20 mismatch samples at each corner |
+| `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges |
+| `make records` | `make surface`, `make spectrum` and `make demodulation`: the 33 x 33 linearity surface, a 200-cycle spectrum at 1 MHz and demodulation from 10 kHz to 1 MHz, on the model fitted at each corner, each against one transistor point |
+| `make characterise` | output compliance, input pin voltage, supply rejection and output noise at each corner |
+| `make law-range` | the input range over which the product law holds, for I1 from 5 to 20 uA and for other input common modes |
+
+`make plots` draws the datasheet's plots into doc/plots/ from runs of its own.
 
 ## Layout of the tree
 
@@ -139,7 +154,8 @@ block at the crossings of the supply, temperature and passive ranges.
 | spice/ | one block a file, and the top level tsuga_quad.spice |
 | bench/ | ngspice decks, one a figure group, and the common bench harness |
 | layout/ | Magic scripts that draw mtl_core and out_mirror |
-| measure/ | Python measurement code: raw files, surface fit, THD, trim search |
+| measure/ | Python measurement code: raw files, surface fit, THD, trim search, model fit and records |
+| model/ | the Verilog-A model |
 | signoff/ | sign-off configurations (the whole circuit, and each drawn cell), the locked limits and the pending list |
 | tests/ | pytest cases, their inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design failures, recorded runs |
+| doc/ | datasheet, design review table, design failures, recorded runs (runs/), plots and their script (plots/) |

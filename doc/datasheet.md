@@ -1,0 +1,364 @@
+# tsuga-quad four-quadrant current multiplier
+
+tsuga-quad multiplies two differential input currents and delivers the product
+as a current, Iout = x y / (2 I1). With the 10 uA bias current I1 and inputs of
+up to ±8 uA, full scale (FS) is 3.2 uA. You can use it to demodulate sensor
+excitation synchronously up to 1 MHz, or to form instantaneous power in
+metering. Two saturation-region MOS-translinear (MTL) squarers take x + y and
+x - y, and their difference is the product. A 5-bit trim DAC on the output
+cancels the offset. The part is built on SKY130 (sky130A) from the kit's own
+devices and runs from one supply of 1.62 to 1.98 V over -40 to 125 C.
+
+## Block diagram
+
+```
+ xp xn yp yn                          i1
+   |  |  |  |                          |
+ +-v--v--v--v-------+   vcp, i1   +----v------------------+
+ | input_mirrors    |<------------| bias                  |
+ | cascode nfet     |             | I1 units, stack feed, |
+ | copies (k = 1),  |             | fold, cascode and DAC |
+ | pfet returns     |             | references            |
+ +--+-----------+---+             +--+--------+-------+---+
+    | J_A=k(x+y)| J_B=k(x-y)         | I1     | vbf,  | idac
+ +--v-----------v---+                | copy   | vbcg, |
+ | mtl_core (drawn) |<---------------+        | vcn   |
+ | stack M1, M2,    |                         |       |
+ | loops M3..M6,    |                         |       |
+ | A and B          |                         |       |
+ +--+-----------+---+                         |       |
+    | F_A       | F_B                         |       |
+ +--v-----------v---+                         |       |
+ | out_mirror       |<------------------------+       |
+ | (drawn) fold     |                                 |
+ | sources, common  |    +----------------------+     |
+ | gates, nfet fold |    | trim_dac             |<----+
+ | mirror           |    | 5-bit pfet DAC,      |<--- code[4:0]
+ +--------+---------+    | half-scale sink      |
+          |              +----------+-----------+
+          +------+------------------+
+                 v
+                out  (F_A - F_B, into the next stage at vdd/2)
+```
+
+The input mirrors copy each input pin current 1:1 and form J_A = x + y into
+node A and J_B = x - y into node B. Each MTL loop in mtl_core squares its
+current, F(J) = 2 I1 + J^2 / (8 I1), against the loop voltage set by the M1,
+M2 stack from a copy of I1. The output mirrors subtract the two squares, which
+leaves F_A - F_B = x y / (2 I1) on out. Every bias is derived from the current
+that you feed into i1, so the part has no start-up circuit.
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | deep n-well is tied to vdd |
+| i1 | current in | 10 uA into the pin | the pin sits at 0.89 to 0.98 V |
+| xp, xn | current in | 8 uA ± x/2 each | x = I(xp) - I(xn) |
+| yp, yn | current in | 8 uA ± y/2 each | y = I(yp) - I(yn) |
+| out | current out | ±3.2 uA full scale | positive into the load |
+| code4 to code0 | static digital input | vss or vdd | offset-binary trim code, 16 is zero trim |
+
+## Conditions of use
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Bias current I1 into i1 | 10 uA (see below for other values) |
+| Input common-mode current | 8 uA into each of xp, xn, yp and yn |
+| Differential input range | \|x\| and \|y\| up to 8 uA |
+| Output node | within the compliance range below; characterised into 10 kOhm to vdd/2 with 0.2 pF |
+| Trim code | static, set after the trim search described below |
+
+Drive each input pin from a current source. The pins are diode inputs, so they
+sink current only. Each of the four input currents must stay positive, which
+the common mode of 8 uA guarantees for |x| and |y| up to 16 uA, but the
+product law holds over a narrower range. Each squarer works over |J| up to
+about 4 I1, and J reaches |x| + |y|, so the law needs |x| + |y| well inside
+4 I1.
+
+### Where the product law holds
+
+The table gives, for other bias currents, the largest input scale s for which
+a 9 x 9 grid over ±s still meets the linearity limit of 4% of its own full
+scale, s^2 / (2 I1), and the gain at x = y = ±s against s^2 / (2 I1) (run L,
+transistors). The search stops at 16 uA, where one input source of the 8 uA
+common mode reaches zero, so a figure of 16 means at least 16.
+
+| I1 | s at tt | s at ss_cold | s at ff_hot | Gain at s, least to greatest |
+|---|---|---|---|---|
+| 5 uA | 4.5 uA | 5.0 uA | 4.5 uA | 0.956 to 1.072 |
+| 7.5 uA | 8.0 uA | 7.5 uA | 8.0 uA | 0.920 to 1.080 |
+| 10 uA | 10.5 uA | 10.5 uA | 11.0 uA | 0.917 to 1.068 |
+| 15 uA | 16 uA | 16 uA | 16 uA | 0.917 to 1.154 |
+| 20 uA | 15.5 uA | 16 uA | 16 uA | 0.898 to 1.393 |
+
+From 5 to 10 uA the law holds for |x| and |y| up to 0.9 I1 at every corner,
+that is |x| + |y| up to 1.8 I1, and the gain stays inside ±15%. Above 10 uA
+the gain at ss_cold rises to 1.154 at 15 uA and 1.39 at 20 uA, so keep I1 at
+10 uA or below if the part must run at 1.62 V and -40 C. Past the edge of the
+range the error rises from under 1% to 4 to 15% FS within 0.5 to 1 uA of
+input. The search assumes a single such edge, and the error below it was
+checked at a few lower scales at tt only.
+
+The input common mode matters little. Between 6 and 10 uA per pin, with
+I1 = 10 uA and ±8 uA inputs, the gain moves by less than 1% and the
+linearity error stays below 1% FS at every corner (run L).
+
+## Electrical characteristics
+
+The figures below hold over the three corners of the table that follows, and
+over 20 mismatch samples at each corner where a row says so. Typical is the
+tt corner without mismatch. Source names the run that made the figure, and the
+netlist it simulated:
+
+- T: the transistors, with mtl_core and out_mirror simulated from their
+  extracted layouts (capacitance only) and bias, input_mirrors and trim_dac
+  from their schematics with junction areas and estimated wire loads.
+- M: the Verilog-A model, fitted to T at the same corner.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ff_hot | fast | 1.98 V | 125 C | low |
+
+Runs:
+
+| Run | Command | Date |
+|---|---|---|
+| S | `signoff run signoff/tsuga_quad.toml` | 24 December 2026 |
+| C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026 |
+| L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026 |
+| R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026 |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply power | 1.8 V, 27 C, x = y = 8 uA, bench currents included | | 413.6 | | uW | S, T, tt only |
+| Supply current of the part | x = y = 0, bench currents excluded | 163.8 | 167.5 | 170.8 | uA | S, T (model bench) |
+| Gain against x y / (2 I1) | x = y = ±8 uA | 0.918 | 1.009 | 1.082 | | S, T |
+| Gain over mismatch | x = y = ±8 uA, 20 samples a corner | 0.896 | | 1.115 | | S, T |
+| Linearity error | worst residual of a x y + b x + c y + d, 9 x 9 grid | | 0.19 | 0.90 | % FS | S, T |
+| Linearity error over mismatch | 20 samples a corner | | | 2.07 | % FS | S, T |
+| Linearity error, fine grid | 33 x 33 grid | 0.08 | 0.26 | 0.93 | % FS | R, M |
+| Bandwidth (-3 dB) from y | x = 8 uA DC | 22.8 | 27.9 | 32.8 | MHz | S, T |
+| Model pole Fp | fitted to the AC response from y | 23.7 | 29.2 | 34.1 | MHz | S, M |
+| THD | x = 8 uA DC, y = 8 uA peak at 1 MHz | 0.31 | 0.35 | 0.49 | % | S, T |
+| Four-quadrant product error | supply ramp, then the four quadrants in 1 us steps | | 2.0 | 10.1 | % | S, T |
+| Demodulation, in phase | x, y 8 uA peak at 1 MHz, average over 1.6 uA times the gain | 0.982 | 0.994 | 1.000 | | S, T |
+| Demodulation, quadrature | 90 degrees, average less the zero-input output | | 0.042 | 0.082 | % FS | S, T |
+| Output offset, code 16 | 20 samples a corner | | | 581.5 | nA | S, T |
+| Output offset after trim | code found at 27 C and 1.8 V, 20 samples a corner | | | 125.7 | nA | S, T |
+| Trim range below code 16 | code 0 against code 16 | 1.095 | | 1.158 | uA | S, T |
+| Trim range above code 16 | code 31 against code 16 | 1.027 | | 1.085 | uA | S, T |
+| Trim step, code 15 to 16 | in LSB, 20 samples a corner | 0.869 | | 1.115 | LSB | S, T |
+| Trim LSB | (code 31 - code 0) / 31 | 69.9 | 70.9 | 71.6 | nA | S, T (model bench) |
+| Model DC error | worst model against transistors, 9 x 9 grid | | 0.085 | 0.32 | % FS | S, M and T |
+| Output compliance, low edge | gain within 1% of its value at vdd/2 | | 0.28 | 0.33 | V | C, T |
+| Output compliance, high edge | gain within 1% of its value at vdd/2 | 1.44 | 1.58 | | V | C, T |
+| Output resistance | out at vdd/2 | 12.2 | 14.3 | 14.3 | MOhm | C, T |
+| Input pin voltage | x, y over ±8 uA | 0.62 | 0.68 to 0.76 | 0.80 | V | C, T |
+| i1 pin voltage | I1 = 10 uA | 0.89 | 0.93 | 0.97 | V | C, T |
+| Supply rejection, x = y = 0 | output current per volt on vdd, 1 kHz | | 0.0022 | 0.0057 | uA/V | C, T |
+| Supply rejection, x = y = 0 | 1 MHz | | 0.025 | 0.037 | uA/V | C, T |
+| Supply rejection, x = y = 8 uA | 1 kHz | | 0.19 | 1.01 | uA/V | C, T |
+| Supply rejection, x = y = 8 uA | 1 MHz | | 0.29 | 1.71 | uA/V | C, T |
+| Output noise density | x = 8 uA, y = 0, at 1 kHz | 39.7 | 45.5 | 50.7 | pA/√Hz | C, T, ngspice .noise |
+| Output noise density | at 1 MHz | 5.4 | 5.5 | 5.7 | pA/√Hz | C, T, ngspice .noise |
+| Output noise, 1 kHz to 1 MHz | integrated | 6.7 | 6.9 | 7.1 | nA rms | C, T, ngspice .noise |
+
+The bandwidth is set mainly by the pfet return mirrors and the summing nodes,
+and it is lowest at ff_hot. The output offset is a magnitude, and the worst
+untrimmed part of 60 is 581.5 nA, so every part needs the trim.
+
+Supply rejection is measured with the bench's 1 MOhm input shunts compensated
+and the load's far end held still, so it is the part's own. At full-scale
+inputs it is worst at ss_cold (1.01 uA/V at 1 kHz, or about 31% of full scale
+for each volt), where the gain still follows the supply at 1.62 V. If your
+supply carries ripple at low voltage and low temperature, filter it or
+regulate it. The noise figures are ngspice estimates from .noise, and they
+include the 10 kOhm load's own thermal noise (1.1 to 1.6 pA/√Hz), which
+is small beside the part's noise.
+
+## Plots
+
+The plots are in doc/plots/ beside the script that drew them
+(doc/plots/plots.py, run by `make plots`, which also names the run behind each
+plot in doc/plots/plots.log). Each comes from the transistors, with mtl_core
+and out_mirror extracted.
+
+| Plot | Content |
+|---|---|
+| dc_transfer.png | out against y for x = -8, -4, 0, 4 and 8 uA at tt |
+| linearity_residual.png | the residual of the bilinear fit over the 9 x 9 grid at tt and ff_hot |
+| ac_response.png | the response from y, x = 8 uA DC, at the three corners |
+| thd_spectrum.png | the harmonics of out at 1 MHz at tt |
+| trim_offset.png | the output offset at code 16 and after trim, 20 samples at each corner |
+| mtl_core_layout.png, out_mirror_layout.png | the drawn cells |
+
+![DC transfer at tt](plots/dc_transfer.png)
+
+![Linearity residual](plots/linearity_residual.png)
+
+![AC response](plots/ac_response.png)
+
+![THD spectrum at 1 MHz](plots/thd_spectrum.png)
+
+![Offset before and after trim](plots/trim_offset.png)
+
+## Trim procedure
+
+Each part must be trimmed once, at 27 C and 1.8 V, with x = y = 0 and the
+load in place. Then the code is held at every supply and temperature.
+
+1. Set the code by successive approximation from the MSB. For each bit, set
+   it and keep it if the output is at or below zero, because the output rises
+   with the code.
+2. Measure the two neighbours of the code found, because a major carry can be
+   non-monotonic, and keep the code with the smallest output of all that were
+   measured.
+3. Store the code and hold it on code4 to code0.
+
+The trim bench does exactly this on each mismatch sample (measure/trim.py) and
+then moves the same sample, with the code held, to the corner's temperature and
+supply. Over 20 samples at each corner, the trimmed offset is at most 33.7 nA
+at tt, 125.7 nA at ss_cold and 84.1 nA at ff_hot (run S), against 496.9,
+581.5 and 421.3 nA at code 16. The trim range is 1.03 uA or more on each
+side of code 16, and one LSB is about 71 nA.
+
+## Behavioural model
+
+model/tsuga_quad.va is a Verilog-A model with the pins of the circuit. `make
+model` compiles it with OpenVAF into build/tsuga_quad.osdi. It gives
+
+    Iout = G (x + Xos)(y + Yos)(1 + Kq ((x + Xos)^2 + (y + Yos)^2) / (8 uA)^2) / (2 I1) + Ioff
+
+through one pole at Fp, plus the trim current (code - 16) LSB. x, y and I1 are
+the currents that reach the pins. Each input pin is a resistor rin from a
+voltage vin, and i1 is a resistor rbias from vbias, which is how the model
+senses each current. The code pins are read against vdd/2 with a smooth
+threshold, and the part's own supply current idd flows from vdd to vss. The
+model is continuous-time only. Load it in ngspice with `pre_osdi
+build/tsuga_quad.osdi` in .spiceinit (or `osdi` in a .control section before
+the circuit), and instantiate it as
+
+    N1 vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 tq
+    .model tq tsuga_quad g=1.022 kq=0.0035 xos=-71.1n yos=0.05n ioff=-6.8n fp=29.2meg ...
+
+The model bench (`signoff sim signoff/tsuga_quad.toml model --corner C`)
+simulates the transistors of a corner over the 9 x 9 DC grid, an AC sweep from
+y with x = 8 uA DC and codes 0 and 31. It fits G, Kq, Xos, Yos and Ioff by
+least squares to the grid, and Fp to the response up to its -3 dB point. It
+then runs the compiled model over the same grid. These are the fitted values
+of run S:
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| g (G) | 1.0224 | 1.0987 | 0.9148 | |
+| kq (Kq) | 0.00353 | 0.00102 | 0.01403 | |
+| xos (Xos) | -71.1 | -124.6 | 107.0 | nA |
+| yos (Yos) | 0.05 | 0.03 | 0.28 | nA |
+| ioff (Ioff) | -6.83 | 1.70 | -15.36 | nA |
+| fp (Fp) | 29.16 | 34.07 | 23.68 | MHz |
+| lsb | 70.94 | 69.94 | 71.58 | nA |
+| vin | 0.633 | 0.692 | 0.562 | V |
+| rin | 9.76 | 8.66 | 11.33 | kOhm |
+| vbias (rbias = 5 kOhm) | 0.884 | 0.925 | 0.840 | V |
+| idd | 167.5 | 163.8 | 170.8 | uA |
+| Model DC error against the transistors | 0.085 | 0.186 | 0.319 | % FS |
+
+G is the gain against the pin currents, which is about 1% higher than the
+gain row, because the bench's 1 MOhm shunts divert part of each input.
+
+The model holds the DC transfer, the offsets, the cubic compression of the
+squarers, one pole and the trim. It has no even-order distortion, no supply
+dependence, no output compliance or output resistance, no noise and no
+mismatch, and its input pins are linear. Use the transistors, or the figures in
+this datasheet, for those.
+
+## Long records on the model
+
+These runs use the model fitted at each corner, and each compares one point
+with the transistors of the same corner (run R).
+
+| Record | Model | Transistors at one point |
+|---|---|---|
+| Linearity surface, 33 x 33 grid over ±8 uA (`make surface`) | 0.26% FS at tt, 0.08% at ss_cold and 0.93% at ff_hot, each worst at a corner of the grid | at x = 7 uA, y = -5 uA, off the 9 x 9 grid, the model is within 0.009, 0.007 and 0.035% FS of the transistors |
+| Spectrum at 1 MHz, x = 8 uA DC, y = 8 uA peak, 200 cycles (`make spectrum`) | THD of 0.086% at tt, 0.025% at ss_cold and 0.33% at ff_hot, all from the third harmonic | the transistors give 0.35, 0.31 and 0.49% over 5 cycles, so the model reads 0.16 to 0.29 points low |
+| Demodulation from 10 kHz to 1 MHz, 8 and 4 uA peak, 12 cycles at each frequency (`make demodulation`) | in-phase ratio at 8 uA of 0.994 at tt, 1.000 at ss_cold and 0.983 at ff_hot, and at 4 uA of 0.977, 1.002 and 0.936, flat with frequency within 0.01% | at 1 MHz and 8 uA in phase the model is within 0.0007 of the transistors (0.9940 against 0.9935 at tt) |
+
+The in-phase ratio is the average over whole cycles divided by 1.6 uA times
+(peak / 8 uA)^2 and the full-scale DC gain. It includes the output offset at
+code 16, as the demodulation row does, and that offset weighs four times as
+much at 4 uA, which is why the ratio falls to 0.936 at ff_hot there. The model's
+quadrature average stays below 0.001% FS at every frequency, where the
+transistors give 0.004 to 0.082% FS at 1 MHz (run S). The model has one pole
+on the output and no delay between its x and y paths, so it cannot show that
+leakage, and it has no distortion but the cubic term. Use the transistor
+figures for THD and quadrature.
+
+## Layout
+
+mtl_core and out_mirror are drawn by the Magic scripts layout/mtl_core.tcl and
+layout/out_mirror.tcl, which `make layout` runs. Both cells have zero DRC
+errors under Magic's full rules and the kit's KLayout deck, and match their
+schematics in netgen.
+
+| Cell | Size | Arrangement |
+|---|---|---|
+| mtl_core | 79.5 x 21.5 um | three p-well pockets over deep n-well (M3A, M1, M3B), the vss-row devices M4A M5B M2 M5A M4B mirrored in common centroid with dummies, M6A and M6B at the ends |
+| out_mirror | 188.5 x 28.5 um | fold sources interdigitated ABAB with dummies, common-gate devices beside them, A-side fold mirror interdigitated |
+
+![mtl_core](plots/mtl_core_layout.png)
+
+![out_mirror](plots/out_mirror_layout.png)
+
+## SKY130 design choices
+
+The loop devices are nfet_01v8_lvt, each of M1, M3A and M3B in its own p-well
+over deep n-well with its bulk tied to its source. The translinear loop
+equation holds only if every gate-source voltage in it has the same threshold,
+and a shared p-well would give M1 and the M3 devices a body effect that
+differs with the current. The low-threshold device leaves enough room for the
+two stacked gate-source voltages at 1.62 V in ss and -40 C, where the loop
+still needs 100 mV of overdrive to stay in strong inversion (106 mV is
+measured there).
+
+The core is not flipped onto pfets. pfet_01v8 above L = 0.5 um has a threshold
+near 1 V, so two stacked gate-source voltages would not fit under 1.62 V, and
+pfet_01v8_lvt matches about twice as badly as nfet_01v8_lvt (A_VT of 10.9
+against 5.5 mV um), which the matching of the A and B paths cannot afford.
+
+The input copies use k = 1. Each bottom device is an exact copy of its diode
+(nfet_01v8, W/L 3, 7.7 um^2, in strong inversion), so the copies match the
+diodes without a ratio error and their current mismatch stays low. With the
+loop devices at W/L 1.2 the squarer gain then sits near 1 at tt and spreads to
+0.92 at ff_hot and 1.08 at ss_cold, centred in the ±15% band. A scaled copy
+would only move that spread.
+
+The trim DAC units are long pfet_01v8 devices (W/L 1/16) in strong inversion.
+pfet_01v8_lvt conducts about 100 nA at a gate-source voltage of 50 mV at ff
+and 125 C, which would leak into the output from units that are off, and the
+long regular device matches twice as well. The step from code 15 to 16 stays
+within 0.87 to 1.12 LSB over 60 samples.
+
+## What is not verified
+
+- Noise is an estimate from ngspice's .noise, which has no periodic noise
+  analysis, and its devices are silent in transient.
+- bias, input_mirrors and trim_dac are not drawn. They are simulated from
+  their schematics with junction areas and estimated wire loads, so their
+  wiring is an estimate.
+- The extraction is capacitance only, with no wire resistance or inductance.
+- Mismatch is run as 20 fixed-seed samples at each corner, which shows the
+  spread but not a yield.
+- The mtl_core squarer row of the cell's own configuration (at most 5% FS)
+  misses at four crossings of the supply and temperature ranges (10.2% FS
+  worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). The whole circuit
+  still meets its rows at those crossings.
+- The model is compared with the transistors on the DC grid at each corner,
+  and at one point of each long record. Its transient behaviour is checked
+  only at those points.
+- Supply rejection, compliance, input pin voltage and the law range are
+  measured at the three corners only, without mismatch.
