@@ -107,7 +107,6 @@ class Corner:
     vdd: float
     parameters: dict
     fit: object
-    fp: float
     grid: object
 
 
@@ -143,7 +142,7 @@ def fit_corner(environment):
         "vbias": bias_pin - BIAS_RESISTANCE * BIAS_CURRENT, "rbias": BIAS_RESISTANCE,
         "idd": supply_current(grid, vdd),
     }
-    return Corner(session, folder, header, vdd, parameters, fit, fp, grid)
+    return Corner(session, folder, header, vdd, parameters, fit, grid)
 
 
 def load_model(corner):
