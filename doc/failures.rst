@@ -141,9 +141,9 @@ Model fitted to the bench's input values
 ----------------------------------------
 
 The first model fit used x and y as the bench sets them, and the compiled model
-then missed the transistors by 1.98% FS at tt, against 0.07% FS for the fit
-itself. The bench's 1 MOhm shunts divert about 1% of x and y, because the two
+then missed the transistors by 1.98% FS at tt (the model bench, run with
+``signoff sim``), against 0.07% FS for the fit itself. The bench's 1 MOhm shunts divert about 1% of x and y, because the two
 pins of a pair sit at different voltages, while the model senses the current
 that reaches its pins. The fit now takes x and y as the pin currents, the bench
 value less the current through each shunt, and the model then agrees with the
-transistors to 0.09% FS at tt.
+transistors to 0.09% FS at tt in the same bench and in the sign-off run.
