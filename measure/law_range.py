@@ -11,7 +11,7 @@ import numpy as np
 from measure.harness import harness_deck, start_session
 from measure.ngshared import NgspiceError
 from measure.rawfile import read_all
-from measure.surface import fit_surface, grid_point
+from measure.surface import fit_surface, gain_ratio, grid_point
 
 MICRO = 1e-6
 LIMIT_PCT_FS = 4.0
@@ -51,11 +51,8 @@ def law_point(x, y, iout, bias):
             grid_point(x, y, iout, x_value, y_value)
 
     # Fit against the full scale of this bias
-    full_scale = scale ** 2 / (2 * bias)
-    fit = fit_surface(x, y, iout, full_scale)
-    total = sum(x_sign * y_sign * grid_point(x, y, iout, x_sign * scale, y_sign * scale)
-                for x_sign in (1, -1) for y_sign in (1, -1))
-    return LawPoint(bias, scale, fit.linearity_pct_fs, total / 4 / full_scale)
+    fit = fit_surface(x, y, iout, scale ** 2 / (2 * bias))
+    return LawPoint(bias, scale, fit.linearity_pct_fs, gain_ratio(x, y, iout, bias))
 
 
 def search_scale(evaluate, guess, step=SCALE_STEP, cap=SCALE_CAP, limit=LIMIT_PCT_FS):

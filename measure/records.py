@@ -11,7 +11,7 @@ from measure.modelrun import fit_corner, load_model, print_parameters, sweep_gri
 from measure.ngshared import NgspiceError
 from measure.rawfile import RawFileError, read_raw
 from measure.surface import FULL_SCALE, fit_surface, gain_ratio, grid_point
-from measure.thd import harmonics
+from measure.thd import harmonics, thd_of
 from measure.window import whole_cycles, window_average
 
 FINE_GRID = "dc vxc -8 8 0.5 vyc -8 8 0.5"
@@ -52,7 +52,7 @@ def transient(session, path, x_sine, y_sine, stop, step):
 
 def spectrum_figures(time, iout, start):
     amplitudes = harmonics(time, iout, SPECTRUM_FREQUENCY, start)
-    return amplitudes, float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+    return amplitudes, thd_of(amplitudes)
 
 
 def surface(corner):
@@ -121,23 +121,21 @@ def demod_average(corner, name, frequency, peak, phase):
     return window_average(time, iout, start, end)
 
 
-def demod_reference(corner, folder_name):
-    """Return the gain ratio and zero-input output of the loaded circuit."""
-    sweep_grid(corner.session, corner.folder / folder_name)
-    grid = read_raw(corner.folder / folder_name)
+def demod_reference(grid):
+    """Return the gain ratio and zero-input output from a DC grid."""
     return gain_ratio(grid["x"], grid["y"], grid["iout"]), zero_output(grid["x"], grid["y"], grid["iout"])
 
 
 def demodulation(corner):
     # Take the one point of the demodulation rows on the transistors
     print("records: transistor demodulation at 1 MHz", flush=True)
-    grid = corner.grid
-    gain, zero = gain_ratio(grid["x"], grid["y"], grid["iout"]), zero_output(grid["x"], grid["y"], grid["iout"])
+    gain, zero = demod_reference(corner.grid)
     transistor = demod_average(corner, "transistor_inphase", 1e6, 8.0, 0) / (INPHASE_AVERAGE * gain)
 
     # Sweep the model over frequency and amplitude
     load_model(corner)
-    model_gain, model_zero = demod_reference(corner, "model_grid.raw")
+    sweep_grid(corner.session, corner.folder / "model_grid.raw")
+    model_gain, model_zero = demod_reference(read_raw(corner.folder / "model_grid.raw"))
     print_parameters(corner)
     ratios = {}
     for peak in DEMOD_PEAKS:

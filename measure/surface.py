@@ -46,7 +46,7 @@ def fit_surface(x, y, iout, full_scale=FULL_SCALE):
     )
 
 
-def gain_ratio(x, y, iout):
+def gain_ratio(x, y, iout, bias=BIAS_CURRENT):
     """Return the signed four-corner product over the ideal xy/(2 I1) at the corners."""
     x, y, iout = _check_inputs(x, y, iout)
     x_corner, y_corner = np.max(np.abs(x)), np.max(np.abs(y))
@@ -55,7 +55,7 @@ def gain_ratio(x, y, iout):
         for y_sign in (1, -1):
             total += x_sign * y_sign * grid_point(x, y, iout, x_sign * x_corner,
                                                        y_sign * y_corner)
-    ideal = x_corner * y_corner / (2 * BIAS_CURRENT)
+    ideal = x_corner * y_corner / (2 * bias)
     return float(total / 4 / ideal)
 
 

@@ -40,7 +40,11 @@ def harmonics(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE)
 
 
 def thd_pct(time, signal, frequency, start, points_per_cycle=POINTS_PER_CYCLE):
-    amplitudes = harmonics(time, signal, frequency, start, points_per_cycle)
+    return thd_of(harmonics(time, signal, frequency, start, points_per_cycle))
+
+
+def thd_of(amplitudes):
+    """Return THD in % from harmonic amplitudes, fundamental first."""
     return float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
 
 
