@@ -2,27 +2,9 @@
 .include spice/tsuga_quad.spice
 
 * The harness ties out to its own load at vdd/2, and a source on out would
-* share the device's current with that load. This bench therefore copies the
-* harness's device, bench currents and code pins, and holds out with Vout alone.
-Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 tsuga_quad
-
-* bench currents
-Bi1 vdd i1 I = 10u*min(1, max(0, v(vdd)/1.5))
-Bxp vdd xp I = min(1, max(0, v(vdd)/1.5))*(8u + 0.5u*v(xc))
-Bxn vdd xn I = min(1, max(0, v(vdd)/1.5))*(8u - 0.5u*v(xc))
-Byp vdd yp I = min(1, max(0, v(vdd)/1.5))*(8u + 0.5u*v(yc))
-Byn vdd yn I = min(1, max(0, v(vdd)/1.5))*(8u - 0.5u*v(yc))
-Rxp vdd xp 1meg
-Rxn vdd xn 1meg
-Ryp vdd yp 1meg
-Ryn vdd yn 1meg
-
-* trim code 16
-Vcode4 code4 0 {vdd}
-Vcode3 code3 0 0
-Vcode2 code2 0 0
-Vcode1 code1 0 0
-Vcode0 code0 0 0
+* share the device's current with that load. This bench therefore takes only
+* the harness's drive and holds out with Vout alone.
+.include bench/drive.spice
 
 Vdd vdd 0 {vdd}
 Vxc xc 0 8
