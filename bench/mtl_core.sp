@@ -22,7 +22,7 @@ Vda da 0 {vdd - 0.4}
 Vdb db 0 {vdd - 0.4}
 
 * cell under test, node b idle
-Xdut vdd 0 vsl a b da db mtl_core
+Xdut vdd 0 vsl a b da db vbf mtl_core
 
 .control
 set num_threads=1

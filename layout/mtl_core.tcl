@@ -33,8 +33,10 @@ proc tap {diffusion contact x0 y0 x1 y1} {
 
 # Net landings: metal3 tracks, and the vss rail on metal1
 set landing {
-    vsl {5.0 m3} da {6.0 m3} db {6.0 m3}
+    vsl {5.0 m3} da {6.0 m3} db {6.0 m3} vbf {7.5 m3} vdd {9.5 m3}
     mid {-5.5 m3} d5a {-6.5 m3} a {-7.5 m3} b {-8.5 m3} d5b {-9.5 m3}
+    taila {-4.5 m3} sinka {-5.5 m3} mirrora {-8.5 m3} g6a {-10.5 m3}
+    tailb {-4.5 m3} sinkb {-5.5 m3} mirrorb {-7.5 m3} g6b {-10.5 m3}
     vss {-14.955 m1}
 }
 
@@ -134,11 +136,11 @@ foreach {x drain source} {-37.5 da d5a 37.5 db d5b} {
     place $copy $x 0
     set side [expr {$x < 0 ? -1 : 1}]
 
-    # Join the gates and rise to vsl
+    # Join the gates and drop to the servo output
     rect m1 [expr {$x - 1.125}] 4.16 [expr {$x + 1.125}] 4.39
     set g [expr {$x - $side * 0.645}]
     rect m1 [expr {$g - 0.25}] 4.16 [expr {$g + 0.25}] 4.6
-    drop $g 4.4 vsl
+    drop $g 4.4 [expr {$side < 0 ? "g6a" : "g6b"}]
 
     rect m1 [expr {$x - 0.145}] -4.0 [expr {$x + 0.145}] 4.0
     drop $x 3.0 $drain
@@ -195,6 +197,103 @@ foreach x {-29.765 29.765} {
 }
 tap psd psc -39.645 -15.16 39.645 -14.75
 
+# Generate the servo devices, gates contacted on top only
+set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 6 nf 1 guard 0 topc 1 botc 0]
+set input [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 8 l 1 nf 1 guard 0 topc 1 botc 0]
+set diode [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 4 nf 1 guard 0 topc 1 botc 0]
+set mirror [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 4 nf 2 guard 0 topc 1 botc 0]
+set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 3 l 6 nf 2 guard 0 topc 1 botc 0]
+
+# Place a device by its cell origin
+proc origin {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+# Drop from a diffusion strip, widened where the via lands
+proc strip_drop {x y0 y1 y net} {
+    rect m1 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
+    drop $x $y $net
+}
+
+# Strap a source strip down to the vss tap
+proc strap {x bottom} {
+    rect m1 [expr {$x - 0.115}] -14.9 [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+}
+
+# Place each servo beside its M6, mirrored about the axis
+# The pfets share one n-well row above the nets that the servo uses, and the
+# nfets sit on the vss tap row below them, so every terminal drops straight to
+# its net's track.
+foreach {side tail sink held node mirror_net out} {-1 taila sinka d5a a mirrora g6a 1 tailb sinkb d5b b mirrorb g6b} {
+    set s $side
+
+    # Input pair, node side inner, drains outer
+    set c [expr {$s * 43.0}]
+    origin $input $c 1.0
+    strip_drop [expr {$c - $s * 0.645}] -3.18 -2.4 -2.8 $mirror_net
+    strip_drop [expr {$c + $s * 0.645}] -3.18 -2.4 -2.8 $tail
+    rect m1 [expr {$c - 0.25}] 5.025 [expr {$c + 0.25}] 5.465
+    drop $c 5.245 $node
+    set c [expr {$s * 45.0}]
+    origin $input $c 1.0
+    strip_drop [expr {$c - $s * 0.645}] -3.18 -2.4 -2.8 $tail
+    strip_drop [expr {$c + $s * 0.645}] -3.18 -2.4 -2.8 $sink
+    rect m1 [expr {$c - 0.25}] 5.025 [expr {$c + 0.25}] 5.465
+    drop $c 5.245 $held
+
+    # Tail and load from the fold reference, sources joined to the n-well tap
+    set c [expr {$s * 49.5}]
+    origin $pfet $c 1.0
+    strip_drop [expr {$c - $s * 3.145}] -4.18 -3.4 -3.8 $tail
+    set c [expr {$s * 57.5}]
+    origin $pfet $c 1.0
+    strip_drop [expr {$c + $s * 3.145}] -4.18 -3.4 -3.8 $out
+    rect m1 [expr {min($s * 46.52, $s * 60.98)}] 6.025 [expr {max($s * 46.52, $s * 60.98)}] 6.255
+    rect m1 [expr {$s * 49.5 - 0.25}] 6.025 [expr {$s * 49.5 + 0.25}] 6.465
+    drop [expr {$s * 49.5}] 6.245 vbf
+    tap nsd nsc [expr {$s * 53.5 - 0.21}] -3.9 [expr {$s * 53.5 + 0.21}] 5.6
+    rect m1 [expr {$s * 53.5 - 0.97}] -4.5 [expr {$s * 53.5 + 0.97}] -3.7
+    drop [expr {$s * 53.5}] 0.0 vdd
+    rect nwell [expr {min($s * 41.9, $s * 61.2)}] -4.6 [expr {max($s * 41.9, $s * 61.2)}] 6.6
+
+    # Mirror output, two fingers, drain in the middle
+    set c [expr {$s * 46.0}]
+    origin $mirror $c -12.845
+    strap [expr {$c - 4.29}] -14.0
+    strap [expr {$c + 4.29}] -14.0
+    strip_drop $c -13.9 -12.0 -12.6 $out
+    rect m1 [expr {$c - 4.125}] -11.84 [expr {$c + 4.125}] -11.61
+    set g [expr {$c + $s * 2.145}]
+    rect m1 [expr {$g - 0.25}] -11.84 [expr {$g + 0.25}] -11.4
+    drop $g -11.62 $mirror_net
+
+    # Diodes of the pair, drain strip outer
+    foreach {centre net} [list 54.0 $mirror_net 60.0 $sink] {
+        set c [expr {$s * $centre}]
+        origin $diode $c -12.845
+        strap [expr {$c - $s * 2.145}] -14.0
+        set d [expr {$c + $s * 2.145}]
+        strip_drop $d -13.9 -12.0 -12.6 $net
+        rect m1 [expr {min($c + $s * 1.75, $d + $s * 0.115)}] -12.1 [expr {max($c + $s * 1.75, $d + $s * 0.115)}] -11.61
+        rect m1 [expr {$c - 1.98}] -11.84 [expr {$c + 1.98}] -11.61
+    }
+
+    # Gate capacitor, every strip on vss
+    set c [expr {$s * 70.5}]
+    origin $capacitor $c -12.6
+    foreach k {-1 0 1} {
+        strap [expr {$c + $k * 6.29}] -14.255
+    }
+    rect m1 [expr {$c - 6.125}] -11.095 [expr {$c + 6.125}] -10.865
+    set g [expr {$c - $s * 3.145}]
+    rect m1 [expr {$g - 0.25}] -11.095 [expr {$g + 0.25}] -10.7
+    drop $g -10.9 $out
+
+    # Extend the vss tap under the servo, overlapping the row's own
+    tap psd psc [expr {min($s * 39.0, $s * 77.3)}] -15.16 [expr {max($s * 39.0, $s * 77.3)}] -14.75
+}
+
 puts "mtl_core: drawing tracks"
 
 # Draw the tracks
@@ -213,6 +312,26 @@ rect m3 -16.75 -9.75 37.8 -9.25
 # beside d5b couple over equal lengths.
 rect m3 -37.8 -6.75 16.75 -6.25
 
+# Draw the servo tracks
+# Each side's node and held drain run out to its input pair; the servo nets
+# of A and B take mirrored tracks except where the core's own tracks differ.
+rect m3 -45.25 -6.75 -37.8 -6.25
+rect m3 37.8 -9.75 45.25 -9.25
+rect m3 -43.25 -7.75 -33.0 -7.25
+rect m3 33.0 -8.75 43.25 -8.25
+foreach {s node_y} {-1 -8.5 1 -7.5} {
+    foreach {y x0 x1} [list -4.5 43.4 46.6 -5.5 45.4 62.4 $node_y 42.1 56.4 -10.5 36.6 67.6] {
+        rect m3 [expr {min($s * $x0, $s * $x1)}] [expr {$y - 0.25}] [expr {max($s * $x0, $s * $x1)}] [expr {$y + 0.25}]
+    }
+}
+rect m3 -50.0 7.25 50.0 7.75
+rect m3 -53.75 9.25 53.75 9.75
+
+# Tie the vdd track to the n-well ring
+foreach x {-34.25 34.25} {
+    drop $x 2.0 vdd
+}
+
 # Label the ports
 pin vdd 1 m1 0 2.6
 pin vss 2 m1 0 -14.955
@@ -221,6 +340,17 @@ pin a 4 m3 0 -7.5
 pin b 5 m3 0 -8.5
 pin da 6 m3 -30.0 6.0
 pin db 7 m3 30.0 6.0
+pin vbf 8 m3 0 7.5
+
+# Label the inner nets that benches read
+proc name {text layer x y} {
+    box values [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    label $text c $layer
+}
+name d5a m3 -40.0 -6.5
+name d5b m3 40.0 -9.5
+name g6a m3 -40.0 -10.5
+name g6b m3 40.0 -10.5
 
 puts "mtl_core: writing mtl_core.gds"
 select top cell

@@ -4,7 +4,7 @@
 * The i1 pin is also the cascode gate of the input mirrors.
 Xbias vdd vss i1 vsl vcp vbf vbcg idac vcn bias
 Xinput vdd vss xp xn yp yn a b i1 vcp input_mirrors
-Xcore vdd vss vsl a b da db mtl_core
+Xcore vdd vss vsl a b da db vbf mtl_core
 Xout vdd vss da db out vbf vbcg vcn out_mirror
 Xtrim vdd vss idac out code4 code3 code2 code1 code0 trim_dac
 
