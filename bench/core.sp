@@ -27,6 +27,7 @@ set num_threads=1
 set overdrive = 10
 set sink = 10
 set stack = 10
+set drain = 0
 
 * worst margins over the four corners of the input range
 foreach xv 8 -8
@@ -57,6 +58,16 @@ set sink = $&sm
 end
 end
 
+* drain servo error, M5's drain against its node
+let dm = abs(v(xdut.xcore.d5a) - v(xdut.a))
+if dm > $drain
+set drain = $&dm
+end
+let dm = abs(v(xdut.xcore.d5b) - v(xdut.b))
+if dm > $drain
+set drain = $&dm
+end
+
 * saturation margin of the I1 copy over the stack
 * the kit reports pfet vds and vdsat as magnitudes
 let cm = @m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmps.msky130_fd_pr__pfet_01v8[vdsat]
@@ -72,5 +83,7 @@ let core_stack_margin_mv = $stack*1000
 echo "core_overdrive_min_mv = $&core_overdrive_min_mv"
 echo "core_sink_margin_mv = $&core_sink_margin_mv"
 echo "core_stack_margin_mv = $&core_stack_margin_mv"
+let core_drain_error_mv = $drain*1000
+echo "core_drain_error_mv = $&core_drain_error_mv"
 .endc
 .end
