@@ -72,7 +72,7 @@ set device sky130::sky130_fd_pr__nfet_01v8_lvt
 set pocket [magic::gencell_makecell $device w 2.9 l 4.8 nf 4 guard 0 topc 1 botc 0]
 set pair [magic::gencell_makecell $device w 2.9 l 4.8 nf 2 guard 0 topc 1 botc 0]
 set dummy [magic::gencell_makecell $device w 2.9 l 4.8 nf 1 guard 0 topc 1 botc 0]
-set copy [magic::gencell_makecell $device w 8 l 1 nf 2 guard 0 topc 1 botc 0]
+set copy [magic::gencell_makecell $device w 16 l 1 nf 2 guard 0 topc 1 botc 0]
 set pitch 5.09
 
 # Place the pockets M3A, M1 and M3B
@@ -137,23 +137,23 @@ foreach {x drain source} {-37.5 da d5a 37.5 db d5b} {
     set side [expr {$x < 0 ? -1 : 1}]
 
     # Join the gates and drop to the servo output
-    rect m1 [expr {$x - 1.125}] 4.16 [expr {$x + 1.125}] 4.39
+    rect m1 [expr {$x - 1.125}] 8.16 [expr {$x + 1.125}] 8.39
     set g [expr {$x - $side * 0.645}]
-    rect m1 [expr {$g - 0.25}] 4.16 [expr {$g + 0.25}] 4.6
-    drop $g 4.4 [expr {$side < 0 ? "g6a" : "g6b"}]
+    rect m1 [expr {$g - 0.25}] 8.16 [expr {$g + 0.25}] 8.6
+    drop $g 8.4 [expr {$side < 0 ? "g6a" : "g6b"}]
 
-    rect m1 [expr {$x - 0.145}] -4.0 [expr {$x + 0.145}] 4.0
+    rect m1 [expr {$x - 0.145}] -8.0 [expr {$x + 0.145}] 8.0
     drop $x 3.0 $drain
 
     # Strap the sources below the fingers
     foreach s [list [expr {$x - 1.29}] [expr {$x + 1.29}]] {
-        rect m1 [expr {$s - 0.115}] -4.25 [expr {$s + 0.115}] -3.95
+        rect m1 [expr {$s - 0.115}] -8.25 [expr {$s + 0.115}] -7.95
     }
-    rect m1 [expr {$x - 1.405}] -4.54 [expr {$x + 1.405}] -4.2
-    drop $x -4.37 $source
+    rect m1 [expr {$x - 1.405}] -8.54 [expr {$x + 1.405}] -8.2
+    drop $x -8.37 $source
 
     set t [expr {$x + $side * 1.94}]
-    tap psd psc [expr {$t - 0.205}] -4.0 [expr {$t + 0.205}] 4.0
+    tap psd psc [expr {$t - 0.205}] -8.0 [expr {$t + 0.205}] 8.0
     drop $t -3.5 vss
 }
 

@@ -18,9 +18,10 @@ XM2 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26
 XM3A da vsl a a sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 XM4A a a vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 * M5 copies I4 1:1 and M6 holds its drain at node A, because any ratio here
-* would leave a linear y term on the output.
+* would leave a linear y term on the output. M6 is wide so that its gate, a
+* VGS above node A, leaves the servo's load pfet saturated at ss, 1.62 V.
 XM5A d5a a vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
-XM6A da g6a d5a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=23.8 ps=23.8
+XM6A da g6a d5a vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * drain servo A
 * Holds d5a at node A by driving M6's gate. Node A sits at 0.36 to 0.8 V,
@@ -46,7 +47,7 @@ XM14A vss g6a vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=2 ad=0.87 as=1.74 p
 XM3B db vsl b b sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 XM4B b b vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 XM5B d5b b vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
-XM6B db g6b d5b vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=23.8 ps=23.8
+XM6B db g6b d5b vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * drain servo B
 * Holds d5b at node B by driving M6's gate. Node B sits at 0.36 to 0.8 V,
