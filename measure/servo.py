@@ -1,7 +1,6 @@
 # Drain servo loop gain
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from measure.harness import harness_deck, start_session
 from measure.ngshared import NgspiceError
-from measure.rawfile import RawFileError, read_raw
+from measure.rawfile import read_raw
 
 # Each loop by its servo output net and the drain that M6 holds
 LOOPS = (("a", "g6a", "d5a"), ("b", "g6b", "d5b"))
@@ -149,6 +148,7 @@ def run(environment):
     folder = Path(environment["SIGNOFF_DIR"])
 
     # Copy the netlist with both loops broken at the servo outputs
+    # The probes carry no DC, so every sweep runs at the closed loop's operating point.
     lines = Path(environment["SIGNOFF_NETLIST"]).read_text().splitlines()
     for _, net, held in LOOPS:
         lines = break_loop(lines, "mtl_core", net, held)
