@@ -228,7 +228,7 @@ proc strap {x bottom} {
 foreach {side tail sink held node mirror_net out} {-1 taila sinka d5a a mirrora g6a 1 tailb sinkb d5b b mirrorb g6b} {
     set s $side
 
-    # Input pair, node side inner, drains outer
+    # Input pair, node side nearer the array, sources facing each other
     set c [expr {$s * 43.0}]
     origin $input $c 1.0
     strip_drop [expr {$c - $s * 0.645}] -3.18 -2.4 -2.8 $mirror_net
