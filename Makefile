@@ -25,9 +25,38 @@ test: $(PYTHON_STAMP)
 	python3 -m pytest -v -p no:cacheprovider tests
 
 # Whole circuit at the typical corner, one bench after another
+# Run every bench even when one misses a row, and fail only on a crash or on a
+# missed row that is neither a stretch row nor listed in signoff/pending.
+# signoff sim exits 1 on a crash and on a missed row alike, so a failed bench
+# that printed no such row crashed.
+TYPICAL := build/typical
+STRETCH_ROWS = $(shell python3 -c 'import tomllib; \
+	print(" ".join(r["name"] for r in tomllib.load(open("signoff/tsuga_quad.limits.toml", "rb"))["spec"] if r.get("stretch")))')
+
 typical: $(PYTHON_STAMP) layout model
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
-	signoff sim $(CONFIG) trim --corner tt --samples 20
+	@rm -rf $(TYPICAL) && mkdir -p $(TYPICAL); \
+	failed=0; \
+	for bench in $(BENCHES) trim; do \
+	  log=$(TYPICAL)/$$bench.log; \
+	  echo "== $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt --out $(TYPICAL)/$$bench 2>&1 | tee $$log; \
+	  status=$${PIPESTATUS[0]}; \
+	  [ $$status -eq 0 ] && continue; \
+	  gating=0; \
+	  for row in $$(sed -n 's/^row \([^,]*\), missed.*/\1/p' $$log); do \
+	    case " $(STRETCH_ROWS) " in *" $$row "*) continue ;; esac; \
+	    gating=1; \
+	    if grep -q "^tsuga_quad:spec:$$row " signoff/pending; then \
+	      echo "typical: $$row missed, listed in signoff/pending"; \
+	    else \
+	      echo "typical: $$row missed and not listed in signoff/pending"; failed=1; \
+	    fi; \
+	  done; \
+	  if [ $$gating -eq 0 ]; then \
+	    echo "typical: $$bench failed without a missed row (exit $$status)"; failed=1; \
+	  fi; \
+	done; \
+	exit $$failed
 
 # Drawn cells, built from their Magic scripts
 LAYOUTS := mtl_core out_mirror

@@ -46,8 +46,12 @@ Magic scripts and simulated from their extracted layouts.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/tsuga_quad.toml` on
-24 December 2026 (build/signoff/tsuga_quad/spec/table.md), which ended in
-SIGNOFF PASS. Every figure comes from the whole circuit with mtl_core and
+24 December 2026 (build/signoff/tsuga_quad/spec/table.md), made before the
+feedthrough and offset_untrimmed_spread rows were added; that run ended in
+SIGNOFF PASS. With those two rows the same circuit ends SIGNOFF OPEN: both are
+missed (feedthrough 1.70% FS at ss_cold against 1% FS, and a 3 sigma signed
+untrimmed spread of 701 nA at tt against 520 nA) and both are listed in
+signoff/pending. Every figure comes from the whole circuit with mtl_core and
 out_mirror simulated from their extracted layouts (capacitance only), and
 bias, input_mirrors and trim_dac from their schematics with junction areas and
 estimated wire loads. signoff's own table calls such a figure "met on the
@@ -124,6 +128,10 @@ On a fresh machine, run the whole circuit at the typical corner, bench by bench,
 which prints every figure and the rows they feed:
 
     make typical
+
+It runs every bench even when one misses a row, keeps each bench's log in
+build/typical/, and fails only when a bench crashes, a tool is missing, or a
+row is missed that is neither a stretch row nor listed in signoff/pending.
 
 and the tests of the measurement code:
 
