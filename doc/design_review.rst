@@ -135,3 +135,25 @@ The first cut was then read netlist by netlist and run at its corners, at four c
      - ``make crossings`` (doc/runs/crossings.txt)
 
 The extracted mtl_core holds its p-well pockets over deep n-well as capacitance, with no diode, so the false operating point of the kit's pw2dn model does not come back. This was checked once on the extracted cell in its bench at tt with J = +16 uA: the vsl feed, M1 and M2 each carry 10.572 uA, and the currents at nodes a, da and d5a close to within 4 pA.
+
+Review of the drawn design
+--------------------------
+
+The drawn design was then read netlist by netlist and layout script by layout script, with operating points at ss_cold and ff_hot at the four input corners, held-out mismatch draws, the supply and temperature crossings and a 10 ns supply edge, and the project was run as a new user would run it from a fresh clone. Every locked row held. Each case below broke a claim of the plan, the datasheet or the README, and each now has a row or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - ``make typical`` in a fresh clone with an empty HOME printed 25 rows, then stopped with an error: the trim bench exits non-zero on offset_untrimmed_spread, a miss that signoff/pending lists, and the loop stopped at the first bench that missed a row, so every later figure went unprinted.
+     - margin
+     - ``make typical`` runs every bench, keeps each log in build/typical/, and fails only on a crash, a missing tool or a missed row that is neither a stretch row nor listed in signoff/pending.
+     - ``make typical`` in a fresh clone with an empty HOME, exit 0 while the pending rows stand
+   * - The README's results named a sign-off run that ended in SIGNOFF PASS, while the same circuit with the feedthrough and offset_untrimmed_spread rows ends SIGNOFF OPEN.
+     - minor
+     - The results say what the named run ended in and list the pending rows with their figures.
+     - the README's results read against the last sign-off run's table
