@@ -8,18 +8,22 @@
 * cascode gate of the input mirrors, whose strong-inversion bottoms need more
 * drain than vcn leaves them. Building both in the i1 branch lets the pins
 * sink as soon as I1 flows, before any pfet mirror is on.
+* The diode's own cascode on i1 puts its units at the drain of the cascoded
+* stack-feed units, so that copy holds at every supply.
 XRc i1 vcn vss sky130_fd_pr__res_high_po w=0.35 l=8
-XMi0 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi1 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi3 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi4 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi5 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi6 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi7 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMi9 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMic vcn i1 ni vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMi0 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi1 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi2 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi3 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi4 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi5 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi6 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi7 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi8 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMi9 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cwi vcn vss 10f
+Cwni ni vss 5f
 
 * nfet copies of I1
 XMnf0 vbf vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -54,20 +58,47 @@ Cwf vbf vss 20f
 * about 80 mV of saturation margin at ss and -40 C under the taller stack of
 * the strong-inversion loops. Sharing the fold reference would tie its overdrive
 * to the fold sources'.
-XMns0 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns1 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns2 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns3 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns4 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns5 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns6 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns7 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns8 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMns9 vbs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMpr vbs vbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 nf=12 ad=18.9 as=18.9 pd=134 ps=134
 XMps vsl vbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 nf=12 ad=18.9 as=18.9 pd=134 ps=134
-Cwbs vbs vss 20f
 Cwsl vsl vss 20f
+
+* stack-feed reference
+* The copy sits only 0.2 V below vdd at 1.62 V, so its reference is cascoded to
+* hold its drain at V_SL and see the same VSD at every supply. Its nfet units
+* are cascoded on i1 exactly as the i1 diode is.
+XMpr pr vbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 nf=12 ad=18.9 as=18.9 pd=134 ps=134
+XMpc vbs vgs pr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+XMnc vbs i1 ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMns0 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns1 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns2 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns3 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns4 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns5 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns6 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns7 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns8 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMns9 ns vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwbs vbs vss 20f
+Cwpr pr vss 10f
+Cwns ns vss 5f
+
+* replica stack
+* M1 and M2 of the core, fed by their own copy, give V_SL without loading vsl.
+* Two extra fingers carry the 2 uA of the level shift below, so the replica
+* runs near I1.
+XMpx vsr vbs vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=6 nf=14 ad=21.8 as=21.8 pd=156 ps=156
+XM1r vsr vsr mr mr sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+XM2r mr mr vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+Cwsr vsr vss 10f
+Cwmr mr vss 5f
+
+* cascode gate
+* One VSG of the cascode below the replica, at the cascode's current density,
+* so the reference drain lands on V_SL.
+XMpg vgs vgs vsr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMng0 vgs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMng1 vgs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwgs vgs vss 10f
 
 * pfet cascode gate
 * Weak diode at 5 uA: one overdrive above the return cascodes' own.
