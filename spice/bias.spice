@@ -8,8 +8,8 @@
 * cascode gate of the input mirrors, whose strong-inversion bottoms need more
 * drain than vcn leaves them. Building both in the i1 branch lets the pins
 * sink as soon as I1 flows, before any pfet mirror is on.
-* The diode's own cascode on i1 puts its units at the drain of the cascoded
-* stack-feed units, so that copy holds at every supply.
+* Cascode the diode on i1 as well, so its units sit at the same drain voltage
+* as the cascoded stack-feed units below.
 XRc i1 vcn vss sky130_fd_pr__res_high_po w=0.35 l=8
 XMic vcn i1 ni vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 XMi0 ni vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -62,9 +62,9 @@ XMps vsl vbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 nf=12 ad=18.9 as=18.9 pd=
 Cwsl vsl vss 20f
 
 * stack-feed reference
-* The copy sits only 0.2 V below vdd at 1.62 V, so its reference is cascoded to
-* hold its drain at V_SL and see the same VSD at every supply. Its nfet units
-* are cascoded on i1 exactly as the i1 diode is.
+* The copy's drain sits only 0.2 V below vdd at 1.62 V and ss, -40 C, so the
+* reference is cascoded to hold its drain at V_SL and see the copy's VSD at
+* every supply. Its nfet units are cascoded on i1 exactly as the i1 diode is.
 XMpr pr vbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=6 nf=12 ad=18.9 as=18.9 pd=134 ps=134
 XMpc vbs vgs pr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
 XMnc vbs i1 ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
@@ -92,9 +92,10 @@ XM2r mr mr vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 
 Cwsr vsr vss 10f
 Cwmr mr vss 5f
 
-* cascode gate
+* reference cascode gate
 * One VSG of the cascode below the replica, at the cascode's current density,
-* so the reference drain lands on V_SL.
+* so the reference drain lands on V_SL. Both pfets have their bulk at vdd and
+* their sources near V_SL, so their body effect cancels.
 XMpg vgs vgs vsr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMng0 vgs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMng1 vgs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
