@@ -149,6 +149,18 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - At ss_cold with full-scale inputs the pfet copy that feeds the loop stack sat at 0.18 V of VSD against 1.25 V on its reference, so it gave 9.43 uA for 10 uA and moved 19%/V with the supply. The gain was 1.0816 at 1.62 V and 1.0392 at 1.98 V, and the full-scale supply rejection was 1.0 uA/V at 1 kHz.
+     - blocking
+     - The reference is cascoded by a pfet_01v8_lvt whose gate hangs one matched VSG below a replica M1, M2 stack of its own, so its drain sits within 18 mV of V_SL at every corner and supply, and the i1 diode and the reference units are cascoded on the i1 pin. The ss_cold gain is now 1.017 and the gain moves 0.66% at most from 1.62 to 1.98 V.
+     - rows stack_current_min and stack_current_max (0.99 to 1.01, at 1.62 and 1.98 V) and gain_supply (1%), supply bench at every corner
+   * - At ff_hot the diode-side return cascodes sat at 34 to 139 mV of VSD against a VDS(sat) of 0.21 to 0.24 V, so the returns copied 1.2 to 1.7% high and put a 103 nA (3.2% FS) y term on out.
+     - blocking
+     - The return cascodes are pfet_01v8_lvt 96/1, whose gate comes from a quarter-size replica of the diode-side stack at the mean return current with a level-shift pfet in an n-well of its own. The output side keeps 64 mV of margin or more and the copy holds within 0.3% at tt and ss_cold. At ff_hot it still copies 0.55 to 1.12% high, because the output cascode's drain at node A sits 0.5 to 0.9 V below the diode side's, and that row stays open.
+     - rows return_copy_low, return_copy_high (0.997 to 1.003) and return_margin (50 mV), returns bench over the four input corners at every corner; return_copy_high is listed in signoff/pending
+   * - At ff_hot, VSD(XMRA) + VSD(XMRAC) = VSG(XMRA) is 0.35 to 0.54 V against a VDS(sat) of 0.19 to 0.33 V for the bottom plus at least 0.08 V for any cascode, so 50 mV of margin on both diode-side devices cannot hold, and a wide diode for vcp would hand the whole sum to the cascode.
+     - margin
+     - The margin row covers the output-side devices only, whose drains are free, and the copy is held by rows of its own. The diode-side cascode sits at its VDS(sat) by design.
+     - rows return_copy_low, return_copy_high and return_margin
    * - ``make typical`` in a fresh clone with an empty HOME printed 25 rows, then stopped with an error: the trim bench exits non-zero on offset_untrimmed_spread, a miss that signoff/pending lists, and the loop stopped at the first bench that missed a row, so every later figure went unprinted.
      - margin
      - ``make typical`` runs every bench, keeps each log in build/typical/, and fails only on a crash, a missing tool or a missed row that is neither a stretch row nor listed in signoff/pending.

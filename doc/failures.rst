@@ -147,3 +147,50 @@ pins of a pair sit at different voltages, while the model senses the current
 that reaches its pins. The fit now takes x and y as the pin currents, the bench
 value less the current through each shunt, and the model then agrees with the
 transistors to 0.09% FS at tt in the same bench and in the sign-off run.
+
+Stack-feed cascodes too narrow
+------------------------------
+
+The first cascode of the i1 diode and of the stack reference units was a
+nfet_01v8_lvt 2/1. Its VDS(sat) rose as fast as its source fell, so it kept
+3 mV of margin at ss_cold, the unit bottoms went 5 to 99 mV into triode and
+the stack current fell to 0.987 of the pin current at 1.62 V. The cascodes are
+now the input mirrors' 6/0.5 device (run: ``signoff sim signoff/tsuga_quad.toml
+supply --corner ss_cold``, 0.9964 after the change).
+
+Supply rejection at 1 MHz after the stack-feed repair
+-----------------------------------------------------
+
+With the cascoded stack reference the full-scale supply rejection at 1 kHz fell
+from 1.01 to 0.19 uA/V at ss_cold, but at 1 MHz it rose from 1.71 to 2.37 uA/V
+there. The reference loop that sets the copy's VSG lags at 1 MHz, so the stack
+ripples 157 mV/V against 107 before. MIM capacitors of 0.8 and 3.2 pF from vbs
+to vdd, and 1.8 pF on the replica top, changed the 1 MHz ripple by less than
+2%, so none is kept, and no fix is in the design yet (runs: the
+supply_rejection bench of ``make characterise`` at tt, ss_cold and ff_hot,
+before and after the change).
+
+Return cascode gate from a diode-connected replica
+--------------------------------------------------
+
+The first replica of the diode-side return stack had both of its gates at vcp.
+That hands VSG of the cascode to the cascode and starves the bottoms: at ff_hot
+the returns copied 1.018 to 1.039 with -77 mV of margin on the output side, and
+at tt -46 mV. A level-shift pfet below the replica fixed it. A wide level-shift
+device (96/0.5, then 48/1) shifted too little and left the bottoms in triode
+(-10 and -24 mV at ff_hot), so it is 12/1.
+
+Return copy at ff_hot
+---------------------
+
+With matched bottoms the returns still copy up to 1.1% high at ff_hot, because
+the output cascode's drain is node A, 0.5 to 0.9 V below the diode side's, and
+its channel-length modulation reaches the L = 2 bottoms near their saturation
+edge. Tried on the schematic at ff_hot (returns bench): cascodes at W/L 96 and
+L = 0.5 gave 1.0108 to 1.0132, L = 1 at the same width 1.0065 to 1.0092 (kept),
+W = 192 at L = 0.5 1.0074; diode-side cascodes wider than the output side's
+(144/96, 96/80, 96/64) shifted the spread over the four input corners without
+narrowing it below 0.6%, and cost margin or bandwidth; regulated cascodes on
+both sides copied 1.0001 but would need the diode-side gate below vss at
+ss_cold. A regulated output cascode alone is the next attempt, and the row is
+listed in signoff/pending until then.
