@@ -161,6 +161,10 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - margin
      - The margin row covers the output-side devices only, whose drains are free, and the copy is held by rows of its own. The diode-side cascode sits at its VDS(sat) by design.
      - rows return_copy_low, return_copy_high and return_margin
+   * - M6's gate sat on vsl, so M5's drain did not follow node A: d5a - a ran from -92 to +159 mV at ss_cold and up to +285 mV at ff_hot, M5 copied I4 with -0.4 to +1.4% error, and the linearity fit carried a y term of 1.70% FS at ss_cold (0.91% at tt).
+     - blocking
+     - A drain servo per loop drives M6's gate: a pfet_01v8_lvt input pair 8/1 on d5 and the node, 2 uA tail and load from vbf, an nfet_01v8 2/4 mirror and a 36 um^2 gate capacitor for the dominant pole, with M6 at W/L 32. The drain error is 2.7 to 4.7 mV at the three corners (12.7 mV at ss, 1.62 V, 125 C), and the y term falls to 0.18% FS at ss_cold and 0.73% at tt.
+     - rows core_drain_error (15 mV, core bench) and servo_phase_margin (60 degrees, servo bench by Tian's method on the extracted core, 64.6 worst), every corner; servo_error_mv after the function bench's power-up; row feedthrough
    * - ``make typical`` in a fresh clone with an empty HOME printed 25 rows, then stopped with an error: the trim bench exits non-zero on offset_untrimmed_spread, a miss that signoff/pending lists, and the loop stopped at the first bench that missed a row, so every later figure went unprinted.
      - margin
      - ``make typical`` runs every bench, keeps each log in build/typical/, and fails only on a crash, a missing tool or a missed row that is neither a stretch row nor listed in signoff/pending.

@@ -194,3 +194,32 @@ narrowing it below 0.6%, and cost margin or bandwidth; regulated cascodes on
 both sides copied 1.0001 but would need the diode-side gate below vss at
 ss_cold. A regulated output cascode alone is the next attempt, and the row is
 listed in signoff/pending until then.
+
+Drain servo mirror at L = 1
+---------------------------
+
+The first servo's nfet mirror was drawn at L = 1. Its output sits 0.7 to
+0.9 V above its diode, and the mirror's drain-voltage difference left -12 to
+-28 mV of offset between M5's drain and node A at ss_cold. The mirror is now
+2/4 (servo bench and core bench at ss_cold).
+
+M6 too narrow for the servo
+---------------------------
+
+With M6 at W/L 16 the servo's load pfet left saturation at x = y = 8 uA,
+which left -15 mV of drain error on the schematic at ss_cold and -22.4 mV
+extracted at ss, 1.62 V, 125 C. M6 at W/L 32 lowers its gate by 36 mV and
+gives 2.7 and 12.7 mV. M6 at L = 0.5 did not lower its VGS and was dropped.
+
+Servo input pair at L = 0.5
+---------------------------
+
+At L = 0.5 the gate drop between the input pair's contact strips broke the
+metal-2 spacing (0.095 um against 0.14 um). The pair is drawn at L = 1.
+
+Sign of the current ratio in the loop-gain measurement
+------------------------------------------------------
+
+The first loop-gain formula (two injections, Tian's method) had the current
+ratio's sign inverted and gave a loop gain near -2e4. The known-loop cases of
+the servo tests caught it before any figure was read.
