@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 * Bias the cell from a 10 uA reference, as the top level does
 Ii1 vdd i1 10u
 Ri1 vdd i1 1meg
-Xbias vdd 0 i1 vsl vcp vbf vbcg idac vcn bias
+Xbias vdd 0 i1 vsl vcp vbf vbcg idac vcn vck bias
 Vdac vdd idac 0
 
-Xdut vdd 0 da db out vbf vbcg vcn out_mirror
+Xdut vdd 0 da db out vbf vbcg vck out_mirror
 
 * Sink the summing nodes as the core does
 * The core's sinks stay between 20 and 23 uA, under the 26 uA fold current.

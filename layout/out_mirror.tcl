@@ -110,22 +110,26 @@ foreach x {-91.2 91.2} {
 }
 
 # Place the A-side fold mirror below the A end
-# The single-finger mirror devices sit side by side about the axis xn, each
-# sharing its source with an outer dummy tied to vss. Their cascodes share no
+# The bottoms interdigitate as A O O A on one diffusion of 1 um fingers, so
+# their centroids coincide. The outer drain columns are ka, the middle one ko,
+# and the two sources between them vss. Their end dummies stand on islands of
+# their own, tied wholly to vss, 0.3 um from the row. The cascodes share no
 # net, so they form a mirrored pair on the row above between island dummies.
 set xn -80.0
 set yn -17.0
 set yk [expr {$yn + 4}]
-place sky130_fd_pr__nfet_01v8 [expr {$xn - 2.75}] $yn w 2 l 2 nf 2
-place sky130_fd_pr__nfet_01v8 [expr {$xn + 2.75}] $yn w 2 l 2 nf 2
+place sky130_fd_pr__nfet_01v8 $xn $yn w 1 l 2 nf 4
+place sky130_fd_pr__nfet_01v8 [expr {$xn - 6.32}] $yn w 1 l 2 nf 1
+place sky130_fd_pr__nfet_01v8 [expr {$xn + 6.32}] $yn w 1 l 2 nf 1
 place sky130_fd_pr__nfet_01v8_lvt [expr {$xn - 1.6}] $yk w 2 l 0.5 nf 2
 place sky130_fd_pr__nfet_01v8_lvt [expr {$xn + 1.6}] $yk w 2 l 0.5 nf 2
 place sky130_fd_pr__nfet_01v8_lvt [expr {$xn - 3.475}] $yk w 2 l 0.5 nf 1
 place sky130_fd_pr__nfet_01v8_lvt [expr {$xn + 3.475}] $yk w 2 l 0.5 nf 1
 
 # Draw the vss tie ring around the mirror
-set left [expr {$xn - 6.3}]
-set right [expr {$xn + 6.3}]
+set half 8.73
+set left [expr {$xn - $half}]
+set right [expr {$xn + $half}]
 set bottom [expr {$yn - 2.5}]
 set top [expr {$yn + 6.4}]
 box values ${left}um ${bottom}um ${right}um ${top}um
@@ -141,42 +145,56 @@ rect m1 [expr {$right - 0.115}] [expr {$bottom - 0.115}] [expr {$right + 0.115}]
 
 # Tie the mirror sources and dummies to the ring
 foreach side {-1 1} {
-    set outer [expr {$xn + $side * 5.04}]
-    set inner [expr {$xn + $side * 2.75}]
-    rect m1 [expr {min($outer, $xn + $side * 6.3)}] [expr {$yn - 0.2}] \
-        [expr {max($outer, $xn + $side * 6.3)}] [expr {$yn + 0.2}]
-    via1 $inner [expr {$yn - 0.5}]
-    via1 $inner $bottom
-    rect m2 [expr {$inner - 0.13}] [expr {$bottom - 0.18}] [expr {$inner + 0.13}] [expr {$yn - 0.32}]
-    set gate [expr {$xn + $side * 3.895}]
-    rect m1 [expr {$gate - 0.98}] $bottom [expr {$gate + 0.98}] [expr {$yn - 1.16}]
-    rect m1 [expr {min($xn + $side * 3.87, $xn + $side * 6.3)}] [expr {$yk - 0.2}] \
-        [expr {max($xn + $side * 3.87, $xn + $side * 6.3)}] [expr {$yk + 0.2}]
+    set edge [expr {$xn + $side * $half}]
+    set island [expr {$xn + $side * 6.32}]
+    rect m1 [expr {min($xn + $side * 5.175, $edge)}] [expr {$yn - 0.2}] \
+        [expr {max($xn + $side * 5.175, $edge)}] [expr {$yn + 0.2}]
+    rect m1 [expr {$island - 0.98}] $bottom [expr {$island + 0.98}] [expr {$yn - 0.66}]
+    set source [expr {$xn + $side * 2.29}]
+    via1 $source [expr {$yn - 0.2}]
+    via1 $source $bottom
+    rect m2 [expr {$source - 0.13}] [expr {$bottom - 0.18}] [expr {$source + 0.13}] [expr {$yn - 0.02}]
+    rect m1 [expr {min($xn + $side * 3.87, $edge)}] [expr {$yk - 0.2}] \
+        [expr {max($xn + $side * 3.87, $edge)}] [expr {$yk + 0.2}]
     rect m1 [expr {min($xn + $side * 3.87, $xn + $side * 3.08)}] [expr {$yk - 0.2}] \
         [expr {max($xn + $side * 3.87, $xn + $side * 3.08)}] [expr {$yk + 0.2}]
     set gate [expr {$xn + $side * 3.475}]
     rect m1 [expr {$gate - 0.23}] [expr {$yk + 1.16}] [expr {$gate + 0.23}] $top
 }
 
-# Strap the mirror gates (fa) and the cascode gates (vcn)
-rect m1 [expr {$xn - 2.585}] [expr {$yn + 1.16}] [expr {$xn + 2.585}] [expr {$yn + 1.60}]
+# Strap the mirror gates (fa) and the cascode gates (vck)
+rect m1 [expr {$xn - 4.415}] [expr {$yn + 0.66}] [expr {$xn + 4.415}] [expr {$yn + 0.96}]
 rect m1 [expr {$xn - 2.23}] [expr {$yk + 1.16}] [expr {$xn + 2.23}] [expr {$yk + 1.60}]
 
-# Join each bottom drain to its cascode sources (ka, ko)
-foreach side {-1 1} {
-    set drain [expr {$xn + $side * 0.46}]
-    via1 $drain [expr {$yn + 0.5}]
-    rect m2 [expr {$drain - 0.15}] [expr {$yn + 0.32}] [expr {$drain + 0.15}] [expr {$yk + 0.58}]
-    foreach dx {0.81 2.39} { via1 [expr {$xn + $side * $dx}] [expr {$yk + 0.4}] }
-    rect m2 [expr {min($xn + $side * 0.31, $xn + $side * 2.57)}] [expr {$yk + 0.22}] \
-        [expr {max($xn + $side * 0.31, $xn + $side * 2.57)}] [expr {$yk + 0.58}]
+# Join the outer drain columns on metal3 (ka)
+foreach x [list [expr {$xn - 4.58}] [expr {$xn + 4.58}]] {
+    via1 $x [expr {$yn + 0.2}]
+    via2 $x [expr {$yn + 1.4}]
 }
+rect m2 [expr {$xn + 4.43}] [expr {$yn + 0.02}] [expr {$xn + 4.73}] [expr {$yn + 1.58}]
+rect m3 [expr {$xn - 4.78}] [expr {$yn + 1.2}] [expr {$xn + 4.78}] [expr {$yn + 1.6}]
+
+# Join the bottom drains to their cascode sources (ka, ko)
+via1 $xn [expr {$yn + 0.2}]
+rect m2 [expr {$xn - 4.73}] [expr {$yn + 0.02}] [expr {$xn - 4.43}] [expr {$yk + 0.58}]
+rect m2 [expr {$xn - 0.15}] [expr {$yn + 0.02}] [expr {$xn + 0.15}] [expr {$yk + 0.58}]
+foreach side {-1 1} {
+    foreach dx {0.81 2.39} { via1 [expr {$xn + $side * $dx}] [expr {$yk + 0.4}] }
+}
+rect m2 [expr {$xn - 4.73}] [expr {$yk + 0.22}] [expr {$xn - 0.31}] [expr {$yk + 0.58}]
+rect m2 [expr {$xn - 0.15}] [expr {$yk + 0.22}] [expr {$xn + 2.57}] [expr {$yk + 0.58}]
 
 # Close the diode: cascode drain to the mirror gates
 via1 [expr {$xn - 1.6}] [expr {$yk - 0.5}]
-via1 [expr {$xn - 1.6}] [expr {$yn + 1.38}]
-rect m2 [expr {$xn - 1.75}] [expr {$yn + 1.2}] [expr {$xn - 1.45}] [expr {$yk - 0.32}]
+via1 [expr {$xn - 1.6}] [expr {$yn + 0.81}]
+rect m2 [expr {$xn - 1.75}] [expr {$yn + 0.63}] [expr {$xn - 1.45}] [expr {$yk - 0.32}]
 via2 [expr {$xn - 1.6}] [expr {$yn + 2.3}]
+
+# Name the mirror's inner nets for the benches
+foreach {name x} [list fa [expr {$xn - 1.6}] ka [expr {$xn - 4.58}] ko $xn] {
+    box values [expr {$x - 0.1}]um [expr {$yn + 2.8}]um [expr {$x + 0.1}]um [expr {$yn + 3.0}]um
+    label $name c metal2
+}
 
 # Route fa on metal3 from the A common-gate drain
 rect m3 -91.4 [expr {$yn + 2.1}] [expr {$xn - 1.4}] [expr {$yn + 2.5}]
@@ -196,7 +214,7 @@ pin db metal2 39.0 -2.18 40.0 -1.82 4
 pin out metal3 0.0 [expr {$yk - 0.7}] 1.0 [expr {$yk - 0.3}] 5
 pin vbf metal2 -0.15 7.3 0.15 7.8 6
 pin vbcg metal3 -1.0 8.3 0.0 8.7 7
-pin vcn metal1 [expr {$xn - 0.5}] [expr {$yk + 1.3}] [expr {$xn + 0.5}] [expr {$yk + 1.6}] 8
+pin vck metal1 [expr {$xn - 0.5}] [expr {$yk + 1.3}] [expr {$xn + 0.5}] [expr {$yk + 1.6}] 8
 
 # Write the GDS and quit
 select top cell

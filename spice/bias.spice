@@ -1,6 +1,6 @@
 * tsuga-quad bias
 
-.subckt bias vdd vss i1 vsl vcp vbf vbcg idac vcn
+.subckt bias vdd vss i1 vsl vcp vbf vbcg idac vcn vck
 
 * i1 diode
 * Ten 0.84/8 units at 1 uA each: the unit of every nfet copy below. The pin
@@ -49,9 +49,22 @@ XMnr4 vbcg vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244
 XMnd idac vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * fold reference
-* 10/6 fingers: five here and thirteen in each fold source.
+* 10/6 fingers: five here, thirteen in each fold source and one for the fold
+* mirror's cascode gate.
 XMpf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=6 nf=5 ad=8.7 as=8.7 pd=61.7 ps=61.7
 Cwf vbf vss 20f
+
+* fold mirror cascode gate
+* A fold-reference finger feeds two units' current into two units tied as a
+* diode, which sits at vcn, through a poly resistor that lifts vck about
+* 0.2 V above it. The fold mirror's bottoms then keep their drains clear of
+* VDS(sat) at their largest current, fast and hot.
+XMkf vck vbf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XRk vck kd vss sky130_fd_pr__res_high_po w=0.35 l=100
+XMkd0 kd kd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMkd1 kd kd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwck vck vss 10f
+Cwkd kd vss 5f
 
 * loop voltage stack
 * Own 12-finger reference, so the copy runs at 0.83 uA a finger and keeps

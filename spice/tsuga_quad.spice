@@ -2,10 +2,10 @@
 
 .subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0
 * The i1 pin is also the cascode gate of the input mirrors.
-Xbias vdd vss i1 vsl vcp vbf vbcg idac vcn bias
+Xbias vdd vss i1 vsl vcp vbf vbcg idac vcn vck bias
 Xinput vdd vss xp xn yp yn a b i1 vcp input_mirrors
 Xcore vdd vss vsl a b da db mtl_core
-Xout vdd vss da db out vbf vbcg vcn out_mirror
+Xout vdd vss da db out vbf vbcg vck out_mirror
 Xtrim vdd vss idac out code4 code3 code2 code1 code0 trim_dac
 
 * estimated wire loads between blocks
@@ -21,4 +21,5 @@ Cwbf vbf vss 20f
 Cwcg vbcg vss 10f
 Cwdac idac vss 5f
 Cwcn vcn vss 10f
+Cwck vck vss 10f
 .ends tsuga_quad
