@@ -25,6 +25,9 @@ XRload load half 0 sky130_fd_pr__res_high_po w=1 l=29.6
 XCload load half sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Ehalf half 0 vdd 0 0.5
 
+* Probe the diode node fa with a small-signal current
+Ifa xdut.fa 0 dc 0 ac 1
+
 .control
 set num_threads=1
 
@@ -44,5 +47,13 @@ let side_b_gain = -step_b/4u
 echo "mirror_gain = $&mirror_gain"
 echo "side_a_gain = $&side_a_gain"
 echo "side_b_gain = $&side_b_gain"
+
+* Find the pole of the diode node from the output's response to the probe
+ac dec 50 1meg 10g
+let response = abs(i(vmeas))
+let flat = response[0]
+meas ac fa_pole_hz when response = flat*0.7071 fall=1
+let fa_pole_mhz = fa_pole_hz/1e6
+echo "fa_pole_mhz = $&fa_pole_mhz"
 .endc
 .end
