@@ -94,7 +94,7 @@ mismatch: layout model
 # Shortest bench of each block at the crossings of the supply, temperature and
 # passive ranges, recorded. The passive crossings need corners of their own,
 # written under build/ so that CI never runs them.
-CROSSING_BENCHES := tsuga_quad:core tsuga_quad:linearity tsuga_quad:bandwidth \
+CROSSING_BENCHES := tsuga_quad:core tsuga_quad:fold tsuga_quad:linearity tsuga_quad:bandwidth \
 	tsuga_quad:trim_dac mtl_core:mtl_core out_mirror:out_mirror
 CROSSINGS := ss_cold:temp=125 ff_hot:vdd=1.62 ff_hot:temp=-40 ss_cold:vdd=1.98 \
 	ss_rc_low: ff_rc_high:
