@@ -57,10 +57,12 @@ Cwf vbf vss 20f
 * fold mirror cascode gate
 * A fold-reference finger feeds two units' current into two units tied as a
 * diode, which sits at vcn, through a poly resistor that lifts vck about
-* 0.2 V above it. The fold mirror's bottoms then keep their drains clear of
-* VDS(sat) at their largest current, fast and hot.
+* 0.17 V above it. The fold mirror's bottoms then keep their drains clear of
+* VDS(sat) at their largest current, fast and hot, and the step is small
+* enough to leave the diode-side cascode its margin at the high resistor
+* corner.
 XMkf vck vbf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XRk vck kd vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRk vck kd vss sky130_fd_pr__res_high_po w=0.35 l=80
 XMkd0 kd kd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMkd1 kd kd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cwck vck vss 10f

@@ -15,7 +15,7 @@ XMGB out vbcg db vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 p
 
 * A-side fold mirror
 * Low-voltage cascode, so out can sit at vdd/2 with 0.4 V to spare. The
-* cascode gate vck sits about 0.2 V above the 1 uA unit's gate, which keeps
+* cascode gate vck sits about 0.17 V above the 1 uA unit's gate, which keeps
 * 50 mV or more of saturation margin on all four devices over the core's
 * range of sink currents.
 * The bottoms are drawn as two 1 um fingers each, interdigitated A O O A on one
