@@ -120,7 +120,7 @@ The first cut was then read netlist by netlist and run at its corners, at four c
    * - A planted fault in the schematic of a drawn cell changes nothing, because that cell is simulated from its extracted layout.
      - blocking
      - The fault that must move a figure of the model goes in input_mirrors, which stays schematic. The patch draws the copy of yp into the A return at four times its length and width, whose gate loads the yp node. The model's fitted pole then falls below 20 MHz at every corner (14.6 to 19.0 MHz, against 23.7 to 34.1 MHz without the fault, in the sign-off run).
-     - fault long_y_copy on row model_bandwidth (model bench), caught at every corner
+     - fault long_y_copy on row model_bandwidth (model bench), caught at every corner while input_mirrors stayed schematic; replaced by short_stack_copy (see the review of the drawn design)
    * - The A-to-B budget missed the square's factor 2, so the pfet returns alone give about 2.6% between A and B.
      - margin
      - The budget is shared out over the copies and the returns with the factor 2. The returns keep their 56 um^2 for that reason.
@@ -153,18 +153,22 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - blocking
      - The reference is cascoded by a pfet_01v8_lvt whose gate hangs one matched VSG below a replica M1, M2 stack of its own, so its drain sits within 18 mV of V_SL at every corner and supply, and the i1 diode and the reference units are cascoded on the i1 pin. The ss_cold gain is now 1.017 and the gain moves 0.66% at most from 1.62 to 1.98 V.
      - rows stack_current_min and stack_current_max (0.99 to 1.01, at 1.62 and 1.98 V) and gain_supply (1%), supply bench at every corner
-   * - At ff_hot the diode-side return cascodes sat at 34 to 139 mV of VSD against a VDS(sat) of 0.21 to 0.24 V, so the returns copied 1.2 to 1.7% high and put a 103 nA (3.2% FS) y term on out.
-     - blocking
-     - The return cascodes are pfet_01v8_lvt 96/1, whose gate comes from a quarter-size replica of the diode-side stack at the mean return current with a level-shift pfet in an n-well of its own. The output side keeps 64 mV of margin or more and the copy holds within 0.3% at tt and ss_cold. At ff_hot it still copies 0.55 to 1.12% high, because the output cascode's drain at node A sits 0.5 to 0.9 V below the diode side's, and that row stays open.
-     - rows return_copy_low, return_copy_high (0.997 to 1.003) and return_margin (50 mV), returns bench over the four input corners at every corner; return_copy_high is listed in signoff/pending
-   * - At ff_hot, VSD(XMRA) + VSD(XMRAC) = VSG(XMRA) is 0.35 to 0.54 V against a VDS(sat) of 0.19 to 0.33 V for the bottom plus at least 0.08 V for any cascode, so 50 mV of margin on both diode-side devices cannot hold, and a wide diode for vcp would hand the whole sum to the cascode.
-     - margin
-     - The margin row covers the output-side devices only, whose drains are free, and the copy is held by rows of its own. The diode-side cascode sits at its VDS(sat) by design.
-     - rows return_copy_low, return_copy_high and return_margin
    * - M6's gate sat on vsl, so M5's drain did not follow node A: d5a - a ran from -92 to +159 mV at ss_cold and up to +285 mV at ff_hot, M5 copied I4 with -0.4 to +1.4% error, and the linearity fit carried a y term of 1.70% FS at ss_cold (0.91% at tt).
      - blocking
      - A drain servo per loop drives M6's gate: a pfet_01v8_lvt input pair 8/1 on d5 and the node, 2 uA tail and load from vbf, an nfet_01v8 2/4 mirror and a 36 um^2 gate capacitor for the dominant pole, with M6 at W/L 32. The drain error is 2.7 to 4.7 mV at the three corners (12.7 mV at ss, 1.62 V, 125 C), and the y term falls to 0.18% FS at ss_cold and 0.73% at tt.
      - rows core_drain_error (15 mV, core bench) and servo_phase_margin (60 degrees, servo bench by Tian's method on the extracted core, 64.6 worst), every corner; servo_error_mv after the function bench's power-up; row feedthrough
+   * - The A-side fold mirror bottoms XMBA and XMBO (nfet_01v8 2/2, one finger each) sat side by side, not interdigitated as the datasheet said, with 29 to 40 mV of saturation margin (-31 mV at ff_hot with 19 uA in the core's sinks). By A_VT their current sigma is near 2%, against 35 nA of the offset budget.
+     - margin
+     - The mirror's cascodes have a gate of their own, vck, 0.17 V above vcn (a 2 uA fold-reference copy through a res_high_po into two unit diodes), and the bottoms are drawn as two 1 um fingers each, A O O A on one diffusion, with a dummy finger tied to vss on an island at each end. The smallest margin of the four devices is 132 mV at ff_hot and 85 mV at the ff, 1.98 V, 125 C crossing with high resistors.
+     - row fold_margin (50 mV, fold bench over the four input corners, every corner, extracted); DRC and LVS of out_mirror; ``make crossings``
+   * - A 35 nA offset share for the fold mirror needs its diode node's pole near 30 to 40 MHz, which would take the extracted bandwidth from 22.8 to about 20 MHz.
+     - margin
+     - The mirror keeps its area and its pole (124.5 MHz at ff_hot after the repair, 108.8 MHz before), and its sigma stays in the untrimmed offset, which the trim removes. The DAC's ends must stay beyond 6 sigma of that offset, which is not met yet.
+     - out_mirror bench (fa_pole_mhz); row bandwidth; row offset_untrimmed_spread, listed in signoff/pending
+   * - The planted fault that must move a figure of the model edits input_mirrors, which is being drawn; once its layout is simulated, the patch moves nothing.
+     - blocking
+     - The fault is now in the bias block, which stays schematic: the stack-feed copy drawn with 8 fingers for 12. The fitted model's gain rises to 1.44 to 1.61.
+     - fault short_stack_copy on row model_gain (0.85 to 1.15, model bench), caught at every corner
    * - ``make typical`` in a fresh clone with an empty HOME printed 25 rows, then stopped with an error: the trim bench exits non-zero on offset_untrimmed_spread, a miss that signoff/pending lists, and the loop stopped at the first bench that missed a row, so every later figure went unprinted.
      - margin
      - ``make typical`` runs every bench, keeps each log in build/typical/, and fails only on a crash, a missing tool or a missed row that is neither a stretch row nor listed in signoff/pending.

@@ -170,31 +170,6 @@ to vdd, and 1.8 pF on the replica top, changed the 1 MHz ripple by less than
 supply_rejection bench of ``make characterise`` at tt, ss_cold and ff_hot,
 before and after the change).
 
-Return cascode gate from a diode-connected replica
---------------------------------------------------
-
-The first replica of the diode-side return stack had both of its gates at vcp.
-That hands VSG of the cascode to the cascode and starves the bottoms: at ff_hot
-the returns copied 1.018 to 1.039 with -77 mV of margin on the output side, and
-at tt -46 mV. A level-shift pfet below the replica fixed it. A wide level-shift
-device (96/0.5, then 48/1) shifted too little and left the bottoms in triode
-(-10 and -24 mV at ff_hot), so it is 12/1.
-
-Return copy at ff_hot
----------------------
-
-With matched bottoms the returns still copy up to 1.1% high at ff_hot, because
-the output cascode's drain is node A, 0.5 to 0.9 V below the diode side's, and
-its channel-length modulation reaches the L = 2 bottoms near their saturation
-edge. Tried on the schematic at ff_hot (returns bench): cascodes at W/L 96 and
-L = 0.5 gave 1.0108 to 1.0132, L = 1 at the same width 1.0065 to 1.0092 (kept),
-W = 192 at L = 0.5 1.0074; diode-side cascodes wider than the output side's
-(144/96, 96/80, 96/64) shifted the spread over the four input corners without
-narrowing it below 0.6%, and cost margin or bandwidth; regulated cascodes on
-both sides copied 1.0001 but would need the diode-side gate below vss at
-ss_cold. A regulated output cascode alone is the next attempt, and the row is
-listed in signoff/pending until then.
-
 Drain servo mirror at L = 1
 ---------------------------
 
@@ -223,3 +198,14 @@ Sign of the current ratio in the loop-gain measurement
 The first loop-gain formula (two injections, Tian's method) had the current
 ratio's sign inverted and gave a loop gain near -2e4. The known-loop cases of
 the servo tests caught it before any figure was read.
+
+Fold cascode gate step too large
+--------------------------------
+
+The first gate of the fold mirror's own cascodes sat 0.217 V above vcn on a
+res_high_po 0.35/100. It met the fold margin row at the three corners (98 mV
+worst at ff_hot), but at the ff, 1.98 V, 125 C crossing with high resistors
+the larger step left the diode-side cascode XMKA 41 mV. The resistor is now
+0.35/80, a step of 0.17 V in the middle of the window of about 0.10 to 0.26 V
+that the fast corner allows: 85.2 mV at that crossing and 131.7 mV at ff_hot
+(fold bench).
