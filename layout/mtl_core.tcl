@@ -31,18 +31,23 @@ proc tap {diffusion contact x0 y0 x1 y1} {
     rect m1 [expr {$cx0 - 0.08}] [expr {$cy0 - 0.08}] [expr {$cx1 + 0.08}] [expr {$cy1 + 0.08}]
 }
 
-# Net landings: metal3 tracks, and the vss rail on metal1
-set landing {
+# Net landings: metal3 tracks above the vss row, the vss rail on metal1,
+# and the tracks below the vss row that serve the lower pockets
+set upper {
     vsl {5.0 m3} da {6.0 m3} db {6.0 m3} vbf {7.5 m3} vdd {9.5 m3}
     mid {-5.5 m3} d5a {-6.5 m3} a {-7.5 m3} b {-8.5 m3} d5b {-9.5 m3}
     taila {-4.5 m3} sinka {-5.5 m3} mirrora {-8.5 m3} g6a {-10.5 m3}
     tailb {-4.5 m3} sinkb {-5.5 m3} mirrorb {-7.5 m3} g6b {-10.5 m3}
     vss {-14.955 m1}
 }
+set lower {
+    b {-16.5 m3} da {-17.5 m3} vsl {-18.5 m3} db {-19.5 m3} a {-20.5 m3}
+    mid {-21.5 m3} vdd {-22.5 m3}
+}
 
 # Drop on metal2 from metal1 at (x, y) to the landing of a net
-proc drop {x y net} {
-    global landing
+proc drop {x y net {tracks upper}} {
+    upvar #0 $tracks landing
     lassign [dict get $landing $net] end layer
     via1 $x $y
     rect m2 [expr {$x - 0.15}] [expr {min($y, $end) - 0.24}] [expr {$x + 0.15}] [expr {max($y, $end) + 0.24}]
@@ -51,6 +56,13 @@ proc drop {x y net} {
     } else {
         via1 $x $end
     }
+}
+
+# Join two metal3 tracks with a metal2 riser
+proc riser {x y0 y1} {
+    rect m2 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.24}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.24}]
+    via2 $x $y0
+    via2 $x $y1
 }
 
 # Place a device by the centre of its diffusion. The generator centres the
@@ -69,67 +81,86 @@ proc pin {name index layer x y} {
 
 # Generate the devices, gates contacted on top only
 set device sky130::sky130_fd_pr__nfet_01v8_lvt
-set pocket [magic::gencell_makecell $device w 2.9 l 4.8 nf 4 guard 0 topc 1 botc 0]
 set pair [magic::gencell_makecell $device w 2.9 l 4.8 nf 2 guard 0 topc 1 botc 0]
 set dummy [magic::gencell_makecell $device w 2.9 l 4.8 nf 1 guard 0 topc 1 botc 0]
 set copy [magic::gencell_makecell $device w 16 l 1 nf 2 guard 0 topc 1 botc 0]
 set pitch 5.09
 
-# Place the pockets M3A, M1 and M3B
-# Each p-well holds one device, drain in the middle and a dummy finger at
-# both ends, so the three see the same neighbours. Separate wells can't
-# interleave, so M3A and M3B are mirrored about M1 to put their common
-# centroid on M1's. The strap drops miss every drop that rises from the vss
-# row.
-foreach {x source drain drops} {-22.7 a da -27.79 0 mid vsl {-9.0 9.0} 22.7 b db 27.79} {
-    place $pocket $x 0
+# Place one pocket: a loop finger and its dummy in a p-well of their own
+# Side -1 puts the dummy on the left. The finger's source strip is shared with
+# the dummy, whose gate ties to the outer strip, and the drain strip ends the
+# diffusion. The source drop and the tap tie land on the track set named.
+proc pocket {cell x y side source drain tracks} {
+    global pitch
+    place $cell $x $y
+    set outer [expr {$x + $side * $pitch}]
+    set inner [expr {$x - $side * $pitch}]
 
     # Strap the source strips below the fingers
-    foreach k {-2 -1 1 2} {
-        set s [expr {$x + $k * $pitch}]
-        rect m1 [expr {$s - 0.115}] -2.0 [expr {$s + 0.115}] -1.4
+    foreach s [list $outer $x] {
+        rect m1 [expr {$s - 0.115}] [expr {$y - 2.0}] [expr {$s + 0.115}] [expr {$y - 1.4}]
     }
-    rect m1 [expr {$x - 10.295}] -2.0 [expr {$x + 10.295}] -1.7
-    foreach d $drops {
-        drop $d -1.85 $source
-    }
+    rect m1 [expr {min($outer, $x) - 0.115}] [expr {$y - 2.0}] [expr {max($outer, $x) + 0.115}] [expr {$y - 1.7}]
+    drop [expr {$x + $side * 2.08}] [expr {$y - 1.85}] $source $tracks
 
-    # Tie each dummy gate to the outer strip beside it
-    rect m1 [expr {$x - 10.295}] 1.4 [expr {$x - 9.78}] 1.84
-    rect m1 [expr {$x + 9.78}] 1.4 [expr {$x + 10.295}] 1.84
+    # Tie the dummy gate to the outer strip
+    set near [expr {$outer - $side * 0.4}]
+    set far [expr {$outer + $side * 0.115}]
+    rect m1 [expr {min($near, $far)}] [expr {$y + 1.4}] [expr {max($near, $far)}] [expr {$y + 1.84}]
 
-    # Join the active gates over the drain and rise to vsl
-    rect m1 [expr {$x - 4.925}] 1.61 [expr {$x + 4.925}] 1.84
-    foreach g [list [expr {$x - 2.545}] [expr {$x + 2.545}]] {
-        rect m1 [expr {$g - 0.25}] 1.61 [expr {$g + 0.25}] 2.05
-        drop $g 1.85 vsl
-    }
-    if {$drain eq "vsl"} {
-        rect m1 -0.115 1.4 0.115 1.65
-    } else {
-        rect m1 [expr {$x - 0.145}] -1.45 [expr {$x + 0.145}] 1.45
-        drop $x 0.9 $drain
-    }
+    # Rise from the gate and the drain
+    set g [expr {$x - $side * 2.545}]
+    rect m1 [expr {$g - 0.25}] [expr {$y + 1.61}] [expr {$g + 0.25}] [expr {$y + 2.05}]
+    drop $g [expr {$y + 1.85}] vsl $tracks
+    rect m1 [expr {$inner - 0.145}] [expr {$y - 1.45}] [expr {$inner + 0.145}] [expr {$y + 1.45}]
+    drop $inner [expr {$y + 0.9}] $drain $tracks
 
     # Add the pocket tap on its own strip
-    tap psd psc [expr {$x - 10.3}] -2.75 [expr {$x + 10.3}] -2.34
+    tap psd psc [expr {$x - 5.21}] [expr {$y - 2.75}] [expr {$x + 5.21}] [expr {$y - 2.34}]
+    rect pwell [expr {$x - 5.61}] [expr {$y - 2.9}] [expr {$x + 5.61}] [expr {$y + 2.0}]
+}
+
+# Surround a row of pockets with deep n-well and an n-well ring to vdd
+# Painting the ring's n-well first leaves the pockets' p-wells standing, with
+# n-well strips between them.
+proc ring {y} {
+    rect dnwell -19.33 [expr {$y - 4.1}] 19.33 [expr {$y + 3.2}]
+    rect nwell -19.83 [expr {$y - 4.6}] 19.83 [expr {$y + 3.7}]
+    tap nsd nsc -19.185 [expr {$y + 2.395}] 19.185 [expr {$y + 2.805}]
+    tap nsd nsc -19.185 [expr {$y - 3.705}] 19.185 [expr {$y - 3.295}]
+    tap nsd nsc -19.185 [expr {$y - 3.705}] -18.775 [expr {$y + 2.805}]
+    tap nsd nsc 18.775 [expr {$y - 3.705}] 19.185 [expr {$y + 2.805}]
+}
+
+# Place the pockets cross-coupled on two rows about the vss row
+# M3A, M1 and M3B each need a p-well of their own, so they can't interleave
+# with the vss row. Each is split into two one-finger pockets, M3A M1 M3B
+# above and M3B M1 M3A below, each row 13 um from the vss row. The lower row
+# mirrors the upper one, so M3A, M3B and M1 share the vss row's centroid in
+# x and in y, and each device has one finger conducting either way.
+set spacing 12.52
+foreach {row tracks} {0 upper -26.0 lower} {
+    ring $row
+    set x [expr {$row == 0 ? -$spacing : $spacing}]
+    pocket $pair $x $row [expr {$x < 0 ? -1 : 1}] a da $tracks
+    pocket $pair 0 $row [expr {$row == 0 ? -1 : 1}] mid vsl $tracks
+    set x [expr {-$x}]
+    pocket $pair $x $row [expr {$x < 0 ? -1 : 1}] b db $tracks
 }
 
 # Tie each pocket to its own source
-drop -32.7 -2.545 a
-drop 0 -2.545 mid
-drop 32.7 -2.545 b
+drop -17.3 -2.545 a
+drop -4.78 -2.545 mid
+drop 17.3 -2.545 b
+drop 17.3 -28.545 a lower
+drop 4.78 -28.545 mid lower
+drop -17.3 -28.545 b lower
 
-# Surround the pockets with an n-well ring and strips to vdd
-rect dnwell -34.6 -4.1 34.6 3.2
-rect nwell -35.1 -4.6 35.1 3.7
-foreach x {-22.7 0 22.7} {
-    rect pwell [expr {$x - 10.7}] -2.9 [expr {$x + 10.7}] 2.0
+# Tie each ring to vdd
+foreach x {-18.98 18.98} {
+    drop $x 2.0 vdd
+    drop $x -26.0 vdd lower
 }
-tap nsd nsc -34.455 2.395 34.455 2.805
-tap nsd nsc -34.455 -3.705 34.455 -3.295
-tap nsd nsc -34.455 -3.705 -34.045 2.805
-tap nsd nsc 34.045 -3.705 34.455 2.805
 
 # Place M6A and M6B beside the pockets, drain in the middle
 foreach {x drain source} {-37.5 da d5a 37.5 db d5b} {
@@ -296,13 +327,13 @@ foreach {side tail sink held node mirror_net out} {-1 taila sinka d5a a mirrora 
 
 puts "mtl_core: drawing tracks"
 
-# Draw the tracks
+# Draw the tracks above the vss row
 # da and db share one track, mirrored. a and b run on neighbouring tracks of
-# equal length, each with six drops from the row, two from its pocket, and
-# d5a or d5b on its far side.
+# equal length, each with six drops from the row, two from its upper pocket,
+# a riser from below, and d5a or d5b on its far side.
 rect m3 -38.445 4.75 38.445 5.25
-rect m3 -37.8 5.75 -22.4 6.25
-rect m3 22.4 5.75 37.8 6.25
+rect m3 -37.8 5.75 -7.13 6.25
+rect m3 7.13 5.75 37.8 6.25
 rect m3 -16.16 -5.75 16.16 -5.25
 rect m3 -33.0 -7.75 33.0 -7.25
 rect m3 -33.0 -8.75 33.0 -8.25
@@ -327,10 +358,29 @@ foreach {s node_y} {-1 -8.5 1 -7.5} {
 rect m3 -50.0 7.25 50.0 7.75
 rect m3 -53.75 9.25 53.75 9.75
 
-# Tie the vdd track to the n-well ring
-foreach x {-34.25 34.25} {
-    drop $x 2.0 vdd
-}
+# Draw the tracks below the vss row
+# da and db cross the axis on tracks of their own, with vsl between them.
+# b above da and a below db face them over equal lengths, so the tracks
+# load A and B alike.
+rect m3 -17.6 -16.75 -10.45 -16.25
+rect m3 -21.85 -17.75 7.75 -17.25
+rect m3 -10.3 -18.75 10.3 -18.25
+rect m3 -7.75 -19.75 21.85 -19.25
+rect m3 10.45 -20.75 17.6 -20.25
+rect m3 0.7 -21.75 5.1 -21.25
+rect m3 -34.8 -22.75 -18.7 -22.25
+rect m3 18.7 -22.75 34.8 -22.25
+
+# Join the lower tracks to the upper ones
+# The risers pass the vss row between its drops, at pair centres.
+riser -21.54 -17.5 6.0
+riser 21.54 -19.5 6.0
+riser -1.0 -18.5 5.0
+riser 1.0 -21.5 -5.5
+riser 10.77 -20.5 -7.5
+riser -10.77 -16.5 -8.5
+riser -34.5 -22.5 9.5
+riser 34.5 -22.5 9.5
 
 # Label the ports
 pin vdd 1 m1 0 2.6
