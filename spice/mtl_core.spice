@@ -3,19 +3,20 @@
 .subckt mtl_core vdd vss vsl a b da db vbf
 
 * loop voltage stack
-* M1 and M2 set V_SL = 2 VGS(I1) and equal the loop devices. M1 sits in its own
-* p-well, bulk to source. The pockets' junctions to the deep n-well come from
-* the extracted layout as capacitance only, because the kit's pw2dn diode model
+* M1 and M2 set V_SL = 2 VGS(I1) and equal the loop devices. Each finger of M1
+* sits in a p-well of its own, bulk to source, and ends its diffusion with its
+* own drain strip. The pockets' junctions to the deep n-well come from the
+* extracted layout as capacitance only, because the kit's pw2dn diode model
 * leads ngspice to a false operating point.
-XM1 vsl vsl mid mid sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+XM1 vsl vsl mid mid sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.68 as=0.84 pd=12.76 ps=6.38
 XM2 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 
 * loop A
-* M3 sits in its own p-well over the deep n-well, bulk to source, so VGS3 + VGS4
-* equals VGS1 + VGS2 without body effect. W/L 1.2 keeps 110 mV of overdrive at
-* the smallest loop current at ss and -40 C (a core-bench sweep from 2.3 down to
-* 1.2 at equal area); 28 um2 sets the offset share.
-XM3A da vsl a a sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+* Each finger of M3 sits in a p-well of its own over the deep n-well, bulk to
+* source, so VGS3 + VGS4 equals VGS1 + VGS2 without body effect. W/L 1.2 keeps
+* 110 mV of overdrive at the smallest loop current at ss and -40 C (a core-bench
+* sweep from 2.3 down to 1.2 at equal area); 28 um2 sets the offset share.
+XM3A da vsl a a sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.68 as=0.84 pd=12.76 ps=6.38
 XM4A a a vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 * M5 copies I4 1:1 and M6 holds its drain at node A, because any ratio here
 * would leave a linear y term on the output. M6 is wide so that its gate, a
@@ -44,7 +45,7 @@ XM13A g6a vbf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.
 XM14A vss g6a vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * loop B
-XM3B db vsl b b sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+XM3B db vsl b b sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.68 as=0.84 pd=12.76 ps=6.38
 XM4B b b vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 XM5B d5b b vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
 XM6B db g6b d5b vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
