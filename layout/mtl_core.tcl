@@ -86,10 +86,11 @@ set dummy [magic::gencell_makecell $device w 2.9 l 4.8 nf 1 guard 0 topc 1 botc 
 set copy [magic::gencell_makecell $device w 16 l 1 nf 2 guard 0 topc 1 botc 0]
 set pitch 5.09
 
-# Place one pocket: a loop finger and its dummy in a p-well of their own
+# Place a loop finger and its dummy in a p-well of their own
 # Side -1 puts the dummy on the left. The finger's source strip is shared with
 # the dummy, whose gate ties to the outer strip, and the drain strip ends the
-# diffusion. The source drop and the tap tie land on the track set named.
+# diffusion. The drops land on the track set named and miss every drop that
+# rises from the vss row.
 proc pocket {cell x y side source drain tracks} {
     global pitch
     place $cell $x $y
@@ -133,9 +134,10 @@ proc ring {y} {
 }
 
 # Place the pockets cross-coupled on two rows about the vss row
-# M3A, M1 and M3B each need a p-well of their own, so they can't interleave
-# with the vss row. Each is split into two one-finger pockets, M3A M1 M3B
-# above and M3B M1 M3A below, each row 13 um from the vss row. The lower row
+# Whole pockets side by side on one row put M3A and M3B on opposite sides of
+# M1, so a linear gradient gives the two loops equal and opposite errors. Each
+# of M3A, M1 and M3B is split into two one-finger pockets, M3A M1 M3B above
+# and M3B M1 M3A below, each row 13 um from the vss row. The lower row
 # mirrors the upper one, so M3A, M3B and M1 share the vss row's centroid in
 # x and in y, and each device has one finger conducting either way.
 set spacing 12.52
