@@ -157,6 +157,10 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - blocking
      - A drain servo per loop drives M6's gate: a pfet_01v8_lvt input pair 8/1 on d5 and the node, 2 uA tail and load from vbf, an nfet_01v8 2/4 mirror and a 36 um^2 gate capacitor for the dominant pole, with M6 at W/L 32. The drain error is 2.7 to 4.7 mV at the three corners (12.7 mV at ss, 1.62 V, 125 C), and the y term falls to 0.18% FS at ss_cold and 0.73% at tt.
      - rows core_drain_error (15 mV, core bench) and servo_phase_margin (60 degrees, servo bench by Tian's method on the extracted core, 64.6 worst), every corner; servo_error_mv after the function bench's power-up; row feedthrough
+   * - The core's three p-well pockets sat on one row as M3A, M1, M3B, with M3A and M3B 45.4 um apart, so a linear threshold gradient gave the two loops equal and opposite errors (60 to 95 nA of offset for each mV of VT3A - VT3B, drifting with temperature). That is not common centroid.
+     - blocking
+     - Each of M3A, M1 and M3B is split into two one-finger pockets, each a p-well of its own over deep n-well, and the pockets sit cross-coupled on two rows about the vss row (M3A M1 M3B above, M3B M1 M3A below). The two fingers of every loop device have their centroid at the same point, read from the extracted layout, and the A and B routing is mirrored (53.0 and 54.0 fF of wiring on a and b, 18.9 and 18.8 fF on da and db).
+     - LVS of mtl_core and the fault pocket_to_vss (signoff/mtl_core.toml); the datasheet's layout plot; row bandwidth, extracted, 22.98 MHz worst at ff_hot
    * - The A-side fold mirror bottoms XMBA and XMBO (nfet_01v8 2/2, one finger each) sat side by side, not interdigitated as the datasheet said, with 29 to 40 mV of saturation margin (-31 mV at ff_hot with 19 uA in the core's sinks). By A_VT their current sigma is near 2%, against 35 nA of the offset budget.
      - margin
      - The mirror's cascodes have a gate of their own, vck, 0.17 V above vcn (a 2 uA fold-reference copy through a res_high_po into two unit diodes), and the bottoms are drawn as two 1 um fingers each, A O O A on one diffusion, with a dummy finger tied to vss on an island at each end. The smallest margin of the four devices is 132 mV at ff_hot and 85 mV at the ff, 1.98 V, 125 C crossing with high resistors.
