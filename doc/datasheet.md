@@ -307,8 +307,29 @@ schematics in netgen.
 
 | Cell | Size | Arrangement |
 |---|---|---|
-| mtl_core | 79.5 x 21.5 um | three p-well pockets over deep n-well (M3A, M1, M3B), the vss-row devices M4A M5B M2 M5A M4B mirrored in common centroid with dummies, M6A and M6B at the ends |
-| out_mirror | 188.5 x 28.5 um | fold sources interdigitated ABAB with dummies, common-gate devices beside them, A-side fold mirror interdigitated |
+| mtl_core | 154.8 x 40.4 um | the vss-row devices M4A M5B M2 M5A M4B mirrored in common centroid with end dummies; M3A, M1 and M3B each split into two one-finger pockets over deep n-well, cross-coupled on two rows about the vss row (M3A M1 M3B above, M3B M1 M3A below); M6A and M6B with their drain servos at the sides |
+| out_mirror | 188.5 x 28.5 um | fold sources interdigitated ABAB with dummies, common-gate devices beside them, A-side fold mirror bottoms interdigitated A O O A with island dummies |
+
+Each of M3A, M1 and M3B is drawn as two one-finger pockets. A pocket is a
+p-well of its own over deep n-well, with its bulk and tap tied to its source
+and a dummy finger on its source side. An n-well ring to vdd surrounds each
+row of three pockets, with n-well strips between them. The upper row is
+M3A M1 M3B and the lower row is its mirror image, M3B M1 M3A, 13 um above and
+below the vss row. All eight loop devices therefore share one centroid, and a
+linear threshold gradient in either direction leaves no difference between the
+two loops. The routing of A and B is mirrored: the extracted wiring is 53.0 and
+54.0 fF on a and b, and 18.9 and 18.8 fF on da and db.
+
+M5's drain is held at its loop node by a small servo per loop, drawn beside M6:
+a pfet_01v8_lvt input pair on d5 and the node drives M6's gate, biased from
+the fold reference, with a gate capacitor for its dominant pole.
+
+The A-side fold mirror is a low-voltage cascode nfet mirror. Its bottoms XMBA
+and XMBO (nfet_01v8, W/L 2/2) are each drawn as two 1 um fingers that share
+one diffusion as A O O A, so the two centroids coincide, with a dummy finger
+tied to vss on an island of its own at each end. The cascodes XMKA and XMKO
+form a mirrored pair on the row above, between island dummies. Their gate vck
+comes from the bias block, about 0.17 V above the unit gate vcn.
 
 ![mtl_core](plots/mtl_core_layout.png)
 
@@ -316,8 +337,8 @@ schematics in netgen.
 
 ## SKY130 design choices
 
-The loop devices are nfet_01v8_lvt, each of M1, M3A and M3B in its own p-well
-over deep n-well with its bulk tied to its source. The translinear loop
+The loop devices are nfet_01v8_lvt, each finger of M1, M3A and M3B in a p-well
+of its own over deep n-well with its bulk tied to its source. The translinear loop
 equation holds only if every gate-source voltage in it has the same threshold,
 and a shared p-well would give M1 and the M3 devices a body effect that
 differs with the current. The low-threshold device leaves enough room for the
