@@ -40,7 +40,6 @@ XMnp0 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 
 XMnp1 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnp2 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnp3 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMnp4 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnr0 vbcg vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnr1 vbcg vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnr2 vbcg vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -117,8 +116,8 @@ XMng1 vgs vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 
 Cwgs vgs vss 10f
 
 * pfet cascode gate
-* Weak diode at 5 uA: one overdrive above the return cascodes' own.
-XMpp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMnp0 to XMnp3 sink the 4 uA of the replica stack in the input mirrors,
+* which sets vcp.
 Cwp vcp vss 10f
 
 * common-gate bias

@@ -50,17 +50,33 @@ XMC8 b vcs s8 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 p
 XMB8 s8 yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
 
 * A return
-* High-swing pfet cascode mirror, 1:1, into node A.
+* High-swing pfet cascode mirror, 1:1, into node A. The cascodes run near
+* weak inversion at W/L 96 for a low VDS(sat); L = 1 rather than 0.5 halves
+* the copy error that their drain voltage leaves at ff and 125 C, where node A
+* sits 0.5 to 0.9 V below ra, for the same drain capacitance.
 XMRA pra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMRAC ra vcp pra vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
+XMRAC ra vcp pra vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMOA poa ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMOAC a vcp poa vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
+XMOAC a vcp poa vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 Cwra ra vss 15f
 
 * B return
 XMRB prb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMRBC rb vcp prb vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
+XMRBC rb vcp prb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMOB pob rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMOBC b vcp pob vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
+XMOBC b vcp pob vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 Cwrb rb vss 15f
+
+* cascode gate
+* A quarter-size replica of the diode-side stack at 4 uA, the mean return
+* current, sets vcp one level-shift VSG below its own gate node. The diode-side
+* cascodes then sit near their VDS(sat) and leave the rest of VSG(XMRA) to the
+* bottoms, which the output side copies. XMPS sits in an n-well of its own, tied
+* to its source, so no body effect enters the shift. The 4 uA leaves through
+* the vcp pin into the bias block.
+XMPB pcp rcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMPC rcp vcp pcp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+XMPS vcp vcp rcp rcp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
+Cwpcp pcp vss 5f
+Cwrcp rcp vss 5f
 .ends input_mirrors
