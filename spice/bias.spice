@@ -121,10 +121,27 @@ Cwgs vgs vss 10f
 Cwp vcp vss 10f
 
 * common-gate bias
-* A replica of the common-gate devices at 5 uA hangs 0.35 V below vdd on a
-* poly resistor, so the summing nodes follow vdd and leave
-* the fold sources and the B-side drain their headroom at every corner.
-XR1 vdd rr vss sky130_fd_pr__res_high_po w=0.35 l=74
+* A replica of the common-gate devices at 5 uA hangs from rr, which sits a
+* resistor drop above a follower of the replica stack and so stays put when
+* vdd moves. The summing nodes then hold M3's drain still, because its drain
+* conductance turns every volt on that drain into about 3% of gain at ss and
+* -40 C; the fold sources take the supply step instead. rr lands near 1.2 V,
+* low enough to leave the fold sources their margin at 1.62 V and high enough
+* to keep the B-side drain saturated over out at 1.98 V.
 XMr vbcg vbcg rr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
 Cwg vbcg vss 10f
+Cwrr rr vss 5f
+
+* summing-node level
+* Nine stack-feed units give 7.5 uA: 5 uA for the replica above and 2.5 uA
+* down the resistor. The follower sits in its own p-well, bulk to source, and
+* tracks the loop devices' threshold.
+XMpl rr vbs vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=6 nf=9 ad=14.2 as=14.2 pd=100.5 ps=100.5
+XR1 rr shift vss sky130_fd_pr__res_high_po w=0.35 l=155
+XMsf vdd vsr shift shift sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+XMnt0 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnt1 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnt2 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMnt3 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwshift shift vss 5f
 .ends bias
