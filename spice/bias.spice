@@ -121,27 +121,36 @@ Cwgs vgs vss 10f
 Cwp vcp vss 10f
 
 * common-gate bias
-* A replica of the common-gate devices at 5 uA hangs from rr, which sits a
-* resistor drop above a follower of the replica stack and so stays put when
-* vdd moves. The summing nodes then hold M3's drain still, because its drain
-* conductance turns every volt on that drain into about 3% of gain at ss and
-* -40 C; the fold sources take the supply step instead. rr lands near 1.2 V,
-* low enough to leave the fold sources their margin at 1.62 V and high enough
-* to keep the B-side drain saturated over out at 1.98 V.
+* A replica of the common-gate devices at 5 uA hangs from rr, which is
+* referred to vss and so stays put when vdd moves. The summing nodes then hold
+* M3's drain still, because its drain conductance turns every volt on that
+* drain into about 3% of gain at ss and -40 C; the fold sources take the supply
+* step instead. rr must land near 1.2 V at every corner, low enough to leave the
+* fold sources their margin at 1.62 V and high enough to keep the B-side drain
+* saturated over out at 1.98 V.
 XMr vbcg vbcg rr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+XMpl rr vbs vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=6 nf=6 ad=9.5 as=9.5 pd=67 ps=67
 Cwg vbcg vss 10f
 Cwrr rr vss 5f
 
 * summing-node level
-* Nine stack-feed units give 7.5 uA: 5 uA for the replica above and 2.5 uA
-* down the resistor. The follower sits in its own p-well, bulk to source, and
-* tracks the loop devices' threshold.
-XMpl rr vbs vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=6 nf=9 ad=14.2 as=14.2 pd=100.5 ps=100.5
-XR1 rr shift vss sky130_fd_pr__res_high_po w=0.35 l=155
-XMsf vdd vsr shift shift sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+* rr is a tap on a poly divider across the VGS of a wide follower of a second
+* copy of the loop stack, so the resistor corner drops out. The follower runs
+* in weak inversion, where its VGS falls about 0.18 V from ss, -40 C to ff,
+* 125 C while the stack falls 0.11 V, and the tap at 0.53 of it keeps rr
+* within 35 mV of 1.2 V over the corners. The follower and XM1d sit in p-wells
+* of their own, bulk to source. XMpl feeds the common-gate replica the 5 uA
+* that XMnr0 to XMnr4 sink, so the divider carries only their difference.
+XMpy vsd vbs vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=6 nf=14 ad=21.8 as=21.8 pd=156 ps=156
+XM1d vsd vsd md md sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+XM2d md md vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 pd=10.4 ps=10.4
+XMsf vdd vsd shift shift sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=16 as=16 pd=114 ps=114
+XRt vsd rr vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRb rr shift vss sky130_fd_pr__res_high_po w=0.35 l=200
 XMnt0 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnt1 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMnt2 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMnt3 shift vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwsd vsd vss 10f
+Cwmd md vss 5f
 Cwshift shift vss 5f
 .ends bias
