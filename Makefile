@@ -30,7 +30,7 @@ typical: $(PYTHON_STAMP) layout model
 	signoff sim $(CONFIG) trim --corner tt --samples 20
 
 # Drawn cells, built from their Magic scripts
-LAYOUTS := mtl_core out_mirror
+LAYOUTS := mtl_core out_mirror input_mirrors
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/gds/%.gds)

@@ -18,10 +18,6 @@ XMCYP yp vcs syp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.30
 XMBYP syp yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
 XMCYN yn vcs syn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
 XMBYN syn yn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
-Cwxp xp vss 15f
-Cwxn xn vss 15f
-Cwyp yp vss 15f
-Cwyn yn vss 15f
 
 * copies into the A return
 XMC1 ra vcs s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
@@ -58,14 +54,12 @@ XMRA pra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 
 XMRAC ra vcp pra vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMOA poa ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMOAC a vcp poa vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
-Cwra ra vss 15f
 
 * B return
 XMRB prb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMRBC rb vcp prb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMOB pob rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMOBC b vcp pob vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
-Cwrb rb vss 15f
 
 * cascode gate
 * A quarter-size replica of the diode-side stack at 4 uA, the mean return
@@ -77,6 +71,4 @@ Cwrb rb vss 15f
 XMPB pcp rcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMPC rcp vcp pcp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 XMPS vcp vcp rcp rcp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
-Cwpcp pcp vss 5f
-Cwrcp rcp vss 5f
 .ends input_mirrors
