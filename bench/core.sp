@@ -22,6 +22,26 @@ XMr3b d3b g3b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=4.8 nf=1 ad=0.42 as=0.42 p
 Eb4b b4b 0 xdut.b 0 1
 XMr4b b4b b4b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.9 l=4.8 nf=1 ad=0.42 as=0.42 pd=3.19 ps=3.19
 
+* sink replicas
+* The input mirrors are simulated from their extracted layout too, so each
+* node A and B sink, cascode and bottom, is read from a replica of the same
+* size held at its terminal voltages.
+Ecs held_vcs 0 i1 0 1
+Ea held_a 0 xdut.a 0 1
+Eb held_b 0 xdut.b 0 1
+Es5 held_s5 0 xdut.xinput.s5 0 1
+Es6 held_s6 0 xdut.xinput.s6 0 1
+Es7 held_s7 0 xdut.xinput.s7 0 1
+Es8 held_s8 0 xdut.xinput.s8 0 1
+XMc5 held_a held_vcs held_s5 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMb5 held_s5 xn 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
+XMc6 held_a held_vcs held_s6 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMb6 held_s6 yn 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
+XMc7 held_b held_vcs held_s7 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMb7 held_s7 xn 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
+XMc8 held_b held_vcs held_s8 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87
+XMb8 held_s8 yp 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd=8.07 ps=8.07
+
 .control
 set num_threads=1
 set overdrive = 10
@@ -45,13 +65,13 @@ end
 
 * saturation margin of the node A and B sinks
 foreach dev xmc5 xmc6 xmc7 xmc8
-let sm = @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sm = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 if sm < $sink
 set sink = $&sm
 end
 end
 foreach dev xmb5 xmb6 xmb7 xmb8
-let sm = @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xinput.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+let sm = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
 if sm < $sink
 set sink = $&sm
 end
