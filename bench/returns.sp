@@ -7,7 +7,7 @@ Vxc xc 0 0
 Vyc yc 0 0
 
 * return device replicas
-* input_mirrors will be simulated from its extracted layout, whose devices are
+* input_mirrors is simulated from its extracted layout, whose devices are
 * renumbered, so each return device is read from a replica of the same size
 * held at the same terminal voltages. The replicas draw their current from
 * these sources, never from the circuit.
