@@ -82,13 +82,13 @@ set shift_device [device sky130_fd_pr__pfet_01v8_lvt 0.18 w 6 l 1 nf 2 topc 0 bo
 # Rows, by the centre of their diffusion
 set row_bottom 0.0
 set row_cascode 5.5
-set row_pcascode 19.5
-set row_pbottom 30.0
+set row_pcascode 20.7
+set row_pbottom 31.2
 
 # Tracks on metal3 between the nfet and pfet cascodes
 # The A and B nets sit mirrored, ra and rb outside and a and b inside, so
 # that ra and rb, and a and b, see the same neighbours.
-set track {ra 8.0 a 9.2 b 10.4 rb 11.6}
+set track {ra 8.0 a 9.6 b 11.2 rb 12.8}
 set track_left -33.6
 set track_right 33.6
 
@@ -184,7 +184,10 @@ set pnets {
     A {diode ra output a gate ra pdiode pra poutput poa}
     B {diode rb output b gate rb pdiode prb poutput pob}
 }
-set pstrap {pra 26.2 poa 27.0 prb 27.8 pob 28.6}
+set pstrap {}
+foreach net {pra poa prb pob} dy {6.7 7.5 8.3 9.1} {
+    dict set pstrap $net [expr {$row_pcascode + $dy}]
+}
 set pfet_drops {}
 set ptop [expr {$row_pbottom + 4.1}]
 
@@ -256,9 +259,10 @@ rect m1 [expr {$xb - 0.98}] [expr {$row_pbottom - 3.935}] [expr {$xb + 0.98}] [e
 
 # Join pcp: XMPB drain to both XMPC sources
 riser [expr {$xb + 1.145}] [expr {$row_pcascode + 5.5}] via1 [expr {$row_pbottom - 3.0}] via1
-riser [expr {$xc - 1.29}] [expr {$row_pcascode + 5.5}] via1 26.2 via2
-via2 [expr {$xc + 1.29}] 26.2
-rect m3 [expr {$xc - 1.59}] 25.95 [expr {$xc + 1.59}] 26.45
+set yp [dict get $pstrap pra]
+riser [expr {$xc - 1.29}] [expr {$row_pcascode + 5.5}] via1 $yp via2
+via2 [expr {$xc + 1.29}] $yp
+rect m3 [expr {$xc - 1.59}] [expr {$yp - 0.25}] [expr {$xc + 1.59}] [expr {$yp + 0.25}]
 
 # Join rcp: XMPC drain, XMPB gate, XMPS sources and its well tap
 set yr [expr {$row_pcascode - 1.0}]
@@ -289,14 +293,14 @@ puts "input_mirrors: drawing tracks"
 foreach {net y} $track {
     rect m3 $track_left [expr {$y - 0.25}] $track_right [expr {$y + 0.25}]
 }
-label_net ra m3 0 8.0
-label_net rb m3 0 11.6
+label_net ra m3 0 [dict get $track ra]
+label_net rb m3 0 [dict get $track rb]
 
 # Label the ports
 pin vdd 1 m1 0 [expr {$ptop + 0.205}]
 pin vss 2 m1 0 -2.405
-pin a 7 m3 [expr {$track_right - 0.3}] 9.2
-pin b 8 m3 [expr {$track_right - 0.3}] 10.4
+pin a 7 m3 [expr {$track_right - 0.3}] [dict get $track a]
+pin b 8 m3 [expr {$track_right - 0.3}] [dict get $track b]
 pin vcs 9 m1 -34.7 [expr {$row_cascode - 1.775}]
 pin vcp 10 m1 [expr {$xs - 1.0}] [expr {$row_pcascode - 6.32}]
 
