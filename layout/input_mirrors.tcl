@@ -20,8 +20,7 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Draw a vertical metal2 run between two points, via1 at the lower end
-# when asked, and via1 or via2 at each end as named
+# Draw a vertical metal2 run from y0 to y1 with the via named at each end
 proc riser {x y0 via0 y1 via1} {
     rect m2 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.24}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.24}]
     foreach y [list $y0 $y1] via [list $via0 $via1] {
@@ -61,9 +60,9 @@ proc pin {name index layer x y} {
 }
 
 # Generate the devices
-# Bottoms and pfet bottoms are single fingers or source-sharing pairs, so
-# every finger has its drain on an outer diffusion edge. Gates face the
-# cascode rows on the pfet side and the cascode row on the nfet side.
+# The nfet and pfet bottoms are source-sharing pairs, so every finger has its
+# drain on an outer diffusion edge. Each bottom row has its gates contacted
+# on the side that faces its cascodes.
 set offset {}
 proc device {type dy args} {
     global offset
@@ -86,8 +85,8 @@ set row_pcascode 20.7
 set row_pbottom 31.2
 
 # Tracks on metal3 between the nfet and pfet cascodes
-# The A and B nets sit mirrored, ra and rb outside and a and b inside, so
-# that ra and rb, and a and b, see the same neighbours.
+# The A and B nets sit mirrored, ra and rb outside and a and b inside, all
+# four of one length and 1.1 um apart to keep their coupling low.
 set track {ra 8.0 a 9.6 b 11.2 rb 12.8}
 set track_left -33.6
 set track_right 33.6
@@ -107,7 +106,6 @@ set groups {
     27.165  {xn 4 s5 a s7 b sxn xn}
 }
 set strap_y {A 2.2 B 3.0 D 3.8}
-set nfet_drops {}
 
 foreach {g nets} $groups {
     lassign $nets input index sa da sb db sd dd
@@ -136,7 +134,6 @@ foreach {g nets} $groups {
             } else {
                 set net [dict get $drain_net $role]
                 riser $drain [expr {$row_cascode + 1.1}] via1 [dict get $track $net] via2
-                lappend nfet_drops $drain
             }
         }
     }
@@ -181,14 +178,13 @@ puts "input_mirrors: placing the returns"
 # stands at each row end.
 set shift 1.8
 set pnets {
-    A {diode ra output a gate ra pdiode pra poutput poa}
-    B {diode rb output b gate rb pdiode prb poutput pob}
+    A {diode ra output a pdiode pra poutput poa}
+    B {diode rb output b pdiode prb poutput pob}
 }
 set pstrap {}
 foreach net {pra poa prb pob} dy {6.7 7.5 8.3 9.1} {
     dict set pstrap $net [expr {$row_pcascode + $dy}]
 }
-set pfet_drops {}
 set ptop [expr {$row_pbottom + 4.1}]
 
 foreach k {0 1 2 3 4 5 6 7} side {A B B A A B B A} {
@@ -220,7 +216,6 @@ foreach k {0 1 2 3 4 5 6 7} side {A B B A A B B A} {
             riser $xc [dict get $track $drain] via2 [expr {$row_pcascode - 5.0}] ""
         }
         via1 $xc [expr {$row_pcascode - 5.0}]
-        lappend pfet_drops $xc
     }
 }
 
