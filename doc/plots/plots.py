@@ -28,7 +28,7 @@ RUNS = ROOT / "build" / "plots"
 LIMITS = ROOT / "signoff" / "tsuga_quad.limits.toml"
 WIDTH_PX, HEIGHT_PX, DPI = 800, 500, 100
 MAX_BYTES = 100_000
-EXTRACTED = "transistors, mtl_core and out_mirror extracted"
+EXTRACTED = "transistors, input_mirrors, mtl_core and out_mirror extracted"
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 # The harness turns 1 V on yc into 1 uA of y, so the AC source of 1 stands for 1 uA
@@ -80,12 +80,12 @@ def spec_limit(row, key):
 
 
 def check_extracted(folder):
-    """Fail unless the run simulated both drawn cells from their extracted layouts."""
+    """Fail unless the run simulated every drawn cell from its extracted layout."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise PlotError(f"{cells.relative_to(ROOT)} is missing")
     text = cells.read_text()
-    for cell in ("mtl_core", "out_mirror"):
+    for cell in ("input_mirrors", "mtl_core", "out_mirror"):
         if f"* {cell}, extracted by Magic" not in text:
             raise PlotError(f"{cells.relative_to(ROOT)} does not hold {cell} as extracted")
 
@@ -415,7 +415,7 @@ def main():
     try:
         for step in steps:
             step(corners)
-        for cell in ("mtl_core", "out_mirror"):
+        for cell in ("input_mirrors", "mtl_core", "out_mirror"):
             plot_layout(cell)
     except (OSError, ValueError, KeyError, PlotError) as error:
         print(f"plots: {error}", file=sys.stderr, flush=True)
