@@ -94,14 +94,15 @@ mismatch: layout model
 # Shortest bench of each block at the crossings of the supply, temperature and
 # passive ranges, recorded. The passive crossings need corners of their own,
 # written under build/ so that CI never runs them.
-CROSSING_BENCHES := tsuga_quad:core tsuga_quad:fold tsuga_quad:linearity tsuga_quad:bandwidth \
-	tsuga_quad:trim_dac mtl_core:mtl_core out_mirror:out_mirror
+CROSSING_BENCHES := tsuga_quad:core tsuga_quad:linearity tsuga_quad:bandwidth \
+	tsuga_quad:trim_dac tsuga_quad:fold tsuga_quad:supply tsuga_quad:returns tsuga_quad:servo \
+	mtl_core:mtl_core out_mirror:out_mirror input_mirrors:input_mirrors
 CROSSINGS := ss_cold:temp=125 ff_hot:vdd=1.62 ff_hot:temp=-40 ss_cold:vdd=1.98 \
 	ss_rc_low: ff_rc_high:
 
 crossings: layout model
 	mkdir -p build/crossings $(RUNS)
-	for config in tsuga_quad mtl_core out_mirror; do \
+	for config in tsuga_quad mtl_core out_mirror input_mirrors; do \
 	  printf '%s\n' "include = \"signoff/$$config.toml\"" \
 	    '[[corner]]' 'name = "ss_rc_low"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "low"' 'cap = "low"' \
 	    '[[corner]]' 'name = "ff_rc_high"' 'process = "ff"' 'vdd = 1.98' 'temp = 125' 'res = "high"' 'cap = "high"' \
