@@ -153,6 +153,22 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - blocking
      - The reference is cascoded by a pfet_01v8_lvt whose gate hangs one matched VSG below a replica M1, M2 stack of its own, so its drain sits within 18 mV of V_SL at every corner and supply, and the i1 diode and the reference units are cascoded on the i1 pin. The ss_cold gain is now 1.017 and the gain moves 0.66% at most from 1.62 to 1.98 V.
      - rows stack_current_min and stack_current_max (0.99 to 1.01, at 1.62 and 1.98 V) and gain_supply (1%), supply bench at every corner
+   * - At ff_hot the diode-side return cascodes sat at 34 to 139 mV of VSD against a VDS(sat) of 0.21 to 0.24 V, so the returns copied 1.2 to 1.7% high and put a 103 nA (3.2% FS) y term on out.
+     - blocking
+     - The return cascodes are pfet_01v8_lvt 96/1, whose gate comes from a quarter-size replica of the diode-side stack at the mean return current with a level-shift pfet in an n-well of its own. The output side keeps 70 mV of margin or more and the copy holds within 0.3% at tt and ss_cold. At ff_hot it still copies 0.52 to 0.97% high, because the output cascode's drain at node A sits 0.5 to 0.9 V below the diode side's, and that row stays open.
+     - rows return_copy_low, return_copy_high (0.997 to 1.003) and return_margin (50 mV), returns bench over the four input corners at every corner; return_copy_high is listed in signoff/pending
+   * - At ff_hot, VSD(XMRA) + VSD(XMRAC) = VSG(XMRA) is 0.35 to 0.54 V against a VDS(sat) of 0.19 to 0.33 V for the bottom plus at least 0.08 V for any cascode, so 50 mV of margin on both diode-side devices cannot hold, and a wide diode for vcp would hand the whole sum to the cascode.
+     - margin
+     - The margin row covers the output-side devices only, whose drains are free, and the copy is held by rows of its own. The diode-side cascode sits at its VDS(sat) by design.
+     - rows return_copy_low, return_copy_high and return_margin
+   * - With the returns repaired, the gain at ss_cold moved 1.13% from 1.62 to 1.98 V. The summing nodes followed vdd, because the common-gate bias hung a fixed drop below vdd, so M3's drain rose 0.354 V with the supply and its drain conductance took about 1.0% off the gain; the stack feed took 0.31% more. The old returns' supply-dependent copy error had hidden part of it.
+     - blocking
+     - The common-gate replica hangs from a level referred to vss: a tap at 0.53 of a poly divider across the VGS of a weak-inversion follower on a second copy of the loop stack, so the resistor corner drops out and the level stays within 35 mV of 1.2 V over the corners. da now moves 11 mV over the supply, and the uncascoded fold sources take the step (about +0.4% of gain). Power at tt rises from 438 to 480 uW.
+     - row gain_supply, 0.29 to 0.70% at the three corners; ``make crossings`` (1.37% at the ss, 125 C crossing, listed in signoff/pending)
+   * - input_mirrors was not drawn, and its nodes carry most of the bandwidth and the A-to-B matching.
+     - margin
+     - layout/input_mirrors.tcl draws it: each input's diode and its two copies as source-sharing finger pairs A B, D D, B A with end dummies, so the three centroids coincide; the pfet returns as eight pairs A B B A A B B A, diode and output alike; ra, a, b and rb on four mirrored metal3 tracks 1.1 um apart. The drawn cell adds about 34 fF on ra and rb and 28 fF on a and b. With all three signal cells extracted the bandwidth is 22.7 MHz at ff_hot.
+     - DRC, LVS and row copy_ratio of signoff/input_mirrors.toml; row bandwidth with input_mirrors extracted; row linearity_mismatch (2.23% FS worst, ss_cold)
    * - M6's gate sat on vsl, so M5's drain did not follow node A: d5a - a ran from -92 to +159 mV at ss_cold and up to +285 mV at ff_hot, M5 copied I4 with -0.4 to +1.4% error, and the linearity fit carried a y term of 1.70% FS at ss_cold (0.91% at tt).
      - blocking
      - A drain servo per loop drives M6's gate: a pfet_01v8_lvt input pair 8/1 on d5 and the node, 2 uA tail and load from vbf, an nfet_01v8 2/4 mirror and a 36 um^2 gate capacitor for the dominant pole, with M6 at W/L 32. The drain error is 2.7 to 4.7 mV at the three corners (12.7 mV at ss, 1.62 V, 125 C), and the y term falls to 0.18% FS at ss_cold and 0.73% at tt.

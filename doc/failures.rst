@@ -209,3 +209,57 @@ the larger step left the diode-side cascode XMKA 41 mV. The resistor is now
 0.35/80, a step of 0.17 V in the middle of the window of about 0.10 to 0.26 V
 that the fast corner allows: 85.2 mV at that crossing and 131.7 mV at ff_hot
 (fold bench).
+
+Return cascode gate from a diode-connected replica
+--------------------------------------------------
+
+The first replica of the diode-side return stack had both of its gates at vcp.
+That hands VSG of the cascode to the cascode and starves the bottoms: at ff_hot
+the returns copied 1.018 to 1.039 with -77 mV of margin on the output side, and
+at tt -46 mV. A level-shift pfet below the replica fixed it. A wide level-shift
+device (96/0.5, then 48/1) shifted too little and left the bottoms in triode
+(-10 and -24 mV at ff_hot), so it is 12/1.
+
+Return copy at ff_hot
+---------------------
+
+With matched bottoms the returns still copy up to 1.1% high at ff_hot, because
+the output cascode's drain is node A, 0.5 to 0.9 V below the diode side's, and
+its channel-length modulation reaches the L = 2 bottoms near their saturation
+edge. Tried on the schematic at ff_hot (returns bench): cascodes at W/L 96 and
+L = 0.5 gave 1.0108 to 1.0132, L = 1 at the same width 1.0065 to 1.0092 (kept),
+W = 192 at L = 0.5 1.0074; diode-side cascodes wider than the output side's
+(144/96, 96/80, 96/64) shifted the spread over the four input corners without
+narrowing it below 0.6%, and cost margin or bandwidth; regulated cascodes on
+both sides copied 1.0001 but would need the diode-side gate below vss at
+ss_cold. A regulated output cascode alone is the next attempt, and the row is
+listed in signoff/pending until then.
+
+Summing-node level
+------------------
+
+The first level for the common-gate replica tracked V_SL less a resistor drop.
+da is lowest at ff_hot, where the B-side common-gate device then fell into
+triode at 1.98 V (-26 mV of margin with a 40 um resistor, -112 mV with
+60 um). Raising the fold current by one or two I1 units made the gain's supply
+change worse at ff_hot (0.85 and 1.09%). A resistor lift over a follower gave
+0.64 to 0.67% at the three corners but 2.46% at ff with high resistors,
+because the resistor corner moved the level 0.1 V, so it became a divider
+across the follower, whose ratio cancels the corner. Taking that divider from
+the stack feed's own replica loaded it and moved the stack copy from 0.9966 to
+1.0017, so the divider has a stack copy of its own. Strong-inversion and
+regular-threshold followers spread more over the process corners than the
+weak-inversion one that is kept (supply bench at tt, ss_cold and ff_hot, and
+at the crossings).
+
+Drawing the input mirrors
+-------------------------
+
+XMPS was first drawn with 12 um fingers, and LVS reported W = 24 against 12,
+because the netlist's w is the total over its fingers. Vias on 0.23 um contact
+columns gave 1304 via.5a errors in Magic, so each via now carries metal1
+0.03 um beyond it on two sides. Without an n-well tap near the cascode row,
+Magic's LU.3 rule failed 51 times, so a second vdd tap row sits under the pfet
+cascodes. The core bench's replicas were first held from xdut.i1, a node that
+does not exist in the top level, and the operating point failed; they hold the
+bench's i1 node.
