@@ -8,8 +8,9 @@ x - y, and their difference is the product. It is meant for synchronous
 demodulation of sensor excitation up to 1 MHz and for instantaneous power in
 metering. A 5-bit trim DAC on the output cancels the offset. The circuit is
 hand-written SPICE on the kit's device models (sky130A), one block a file. The
-translinear core (mtl_core) and the output mirrors (out_mirror) are drawn by
-Magic scripts and simulated from their extracted layouts.
+input mirrors (input_mirrors), the translinear core (mtl_core) and the output
+mirrors (out_mirror) are drawn by Magic scripts and simulated from their
+extracted layouts.
 
 ## Block diagram
 
@@ -18,16 +19,16 @@ Magic scripts and simulated from their extracted layouts.
    |  |  |  |                          |
  +-v--v--v--v-------+   vcp, i1   +----v------------------+
  | input_mirrors    |<------------| bias                  |
- | cascode nfet     |             | I1 units, stack feed, |
- | copies (k = 1),  |             | fold, cascode and DAC |
+ | (drawn) cascode  |             | I1 units, stack feed, |
+ | nfet copies,     |             | fold, cascode and DAC |
  | pfet returns     |             | references            |
  +--+-----------+---+             +--+--------+-------+---+
     | J_A=k(x+y)| J_B=k(x-y)         | I1     | vbf,  | idac
  +--v-----------v---+                | copy   | vbcg, |
- | mtl_core (drawn) |<---------------+        | vcn   |
+ | mtl_core (drawn) |<---------------+        | vck   |
  | stack M1, M2,    |                         |       |
  | loops M3..M6,    |                         |       |
- | A and B          |                         |       |
+ | M5 drain servos  |                         |       |
  +--+-----------+---+                         |       |
     | F_A       | F_B                         |       |
  +--v-----------v---+                         |       |
@@ -46,62 +47,73 @@ Magic scripts and simulated from their extracted layouts.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/tsuga_quad.toml` on
-24 December 2026 (build/signoff/tsuga_quad/spec/table.md), made before the
-feedthrough and offset_untrimmed_spread rows were added; that run ended in
-SIGNOFF PASS. With those two rows the same circuit ends SIGNOFF OPEN: both are
-missed (feedthrough 1.70% FS at ss_cold against 1% FS, and a 3 sigma signed
-untrimmed spread of 701 nA at tt against 520 nA) and both are listed in
-signoff/pending. Every figure comes from the whole circuit with mtl_core and
-out_mirror simulated from their extracted layouts (capacitance only), and
-bias, input_mirrors and trim_dac from their schematics with junction areas and
-estimated wire loads. signoff's own table calls such a figure "met on the
-schematic", because three blocks are not drawn. The model rows compare the
-Verilog-A model, fitted at each corner, with those transistors. Corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C).
-Rows with samples hold over 20 mismatch samples at each corner. The datasheet,
-doc/datasheet.md, gives the typical figures and more.
+24 December 2026 (build/signoff/tsuga_quad/spec/table.md), which ended in
+SIGNOFF OPEN: every row is met except three, each listed in signoff/pending
+with its figure and cause (feedthrough, return_copy_high and
+offset_untrimmed_spread, marked missed below). Every figure comes from the
+whole circuit with input_mirrors, mtl_core and out_mirror simulated from their
+extracted layouts (capacitance only), and bias and trim_dac from their
+schematics with junction areas and estimated wire loads. signoff's own table
+calls such a figure "met on the schematic", because two blocks are not drawn.
+The model rows compare the Verilog-A model, fitted at each corner, with those
+transistors. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
+ff_hot (ff, 1.98 V, 125 C). Rows with samples hold over 20 mismatch samples at
+each corner. The datasheet, doc/datasheet.md, gives the typical figures and
+more.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Supply power, full-scale inputs, 1.8 V, 27 C | at most 600 | 413.6 | uW | tt | met |
-| Linearity error, worst residual of the a*xy+b*x+c*y+d fit on a 9x9 grid | at most 4 | 0.90 | % FS | ff_hot | met |
-| Gain at x = y = +-8 uA, relative to xy/(2 I1) | 0.85 to 1.15 | 0.918 | | ff_hot | met |
-| Output offset after trim, code found at 27 C and 1.8 V on each sample | at most 250 | 125.7 | nA | ss_cold sample 1 | met |
-| Bandwidth (-3 dB) from y to the output, x = 8 uA DC | at least 20 | 22.8 | MHz | ff_hot | met |
-| THD, x = 8 uA DC, y 8 uA peak at 1 MHz | at most 2 | 0.49 | % | ff_hot | met |
-| Model DC transfer against the transistors at the same corner | at most 3 | 0.32 | % FS | ff_hot | met |
-| In-phase demodulation average over 1.6 uA scaled by the DC gain | 0.9 to 1.1 | 0.982 | | ff_hot | met |
-| Quadrature demodulation average less the zero-input output | at most 5 | 0.082 | % FS | ff_hot | met |
-| Four-quadrant product of the whole circuit at the typical corner | at most 15 | 2.0 | % | tt | met |
-| Four-quadrant product of the whole circuit at every corner | at most 15 | 10.1 | % | ff_hot | met |
-| Output offset before trim, mid-scale code, largest of 60 | no limit | 581.5 | nA | 60 samples | measured (stretch) |
-| Bandwidth (-3 dB) from y to the output, stretch | at least 50 | 22.8 | MHz | ff_hot | missed (stretch) |
-| Linearity error at the typical corner, stretch | at most 2 | 0.19 | % FS | tt | met (stretch) |
-| Trim current from code 16 down to code 0 | at least 1 | 1.095 | uA | ss_cold sample 11 | met |
-| Trim current from code 16 up to code 31 | at least 1 | 1.027 | uA | ss_cold sample 12 | met |
+| Supply power, full-scale inputs, 1.8 V, 27 C | at most 600 | 479.8 | uW | tt | met |
+| Linearity error, worst residual of the a*xy+b*x+c*y+d fit on a 9x9 grid | at most 4 | 0.84 | % FS | ff_hot | met |
+| Gain at x = y = +-8 uA, relative to xy/(2 I1) | 0.85 to 1.15 | 0.936 | | ff_hot | met |
+| Output offset after trim, code found at 27 C and 1.8 V on each sample | at most 250 | 98.1 | nA | ss_cold sample 16 | met |
+| Bandwidth (-3 dB) from y to the output, x = 8 uA DC | at least 20 | 22.7 | MHz | ff_hot | met |
+| THD, x = 8 uA DC, y 8 uA peak at 1 MHz | at most 2 | 0.46 | % | ff_hot | met |
+| Model DC transfer against the transistors at the same corner | at most 3 | 0.20 | % FS | ff_hot | met |
+| In-phase demodulation average over 1.6 uA scaled by the DC gain | 0.9 to 1.1 | 0.984 | | ff_hot | met |
+| Quadrature demodulation average less the zero-input output | at most 5 | 0.039 | % FS | ff_hot | met |
+| Four-quadrant product of the whole circuit at the typical corner | at most 15 | 0.84 | % | tt | met |
+| Four-quadrant product of the whole circuit at every corner | at most 15 | 9.1 | % | ff_hot | met |
+| Output offset before trim, mid-scale code, largest of 60 | no limit | 457.3 | nA | 60 samples | measured (stretch) |
+| Bandwidth (-3 dB) from y to the output, stretch | at least 50 | 22.7 | MHz | ff_hot | missed (stretch) |
+| Linearity error at the typical corner, stretch | at most 2 | 0.22 | % FS | tt | met (stretch) |
+| Trim current from code 16 down to code 0 | at least 1 | 1.118 | uA | ss_cold sample 2 | met |
+| Trim current from code 16 up to code 31 | at least 1 | 1.045 | uA | ss_cold sample 13 | met |
 | Trim DAC step from code 15 to 16, in LSB | 0.75 to 1.25 | 0.869 | | ss_cold sample 16 | met |
-| Linearity error over mismatch samples, for A-to-B matching | at most 3 | 2.07 | % FS | ss_cold sample 4 | met |
-| Gain at x = y = +-8 uA over mismatch samples | 0.85 to 1.15 | 1.115 | | ss_cold sample 17 | met |
-| Saturation margin of the node A and B sinks over the four input corners | at least 50 | 92 | mV | ff_hot | met |
-| Saturation margin of the I1 copy over the loop stack | at least 50 | 79 | mV | ss_cold | met |
-| Loop overdrive at the smallest loop current | at least 100 | 106 | mV | ss_cold | met |
-| Pole of the fitted model, from y with x = 8 uA DC | at least 20 | 23.7 | MHz | ff_hot | met |
+| Signed offset before trim, 3 sigma about the mean of 20 samples | -520 to 520 | -639.6 | nA | ss_cold | missed, pending |
+| Linear x and y terms of the fit at 8 uA, the larger | at most 1 | 2.08 | % FS | ff_hot | missed, pending |
+| Linearity error over mismatch samples, for A-to-B matching | at most 3 | 2.23 | % FS | ss_cold sample 16 | met |
+| Gain at x = y = +-8 uA over mismatch samples | 0.85 to 1.15 | 0.911 to 1.082 | | ff_hot sample 11 | met |
+| Saturation margin of the node A and B sinks over the four input corners | at least 50 | 85 | mV | ff_hot | met |
+| Saturation margin of the I1 copy over the loop stack | at least 50 | 64 | mV | ss_cold | met |
+| Saturation margin of the A-side fold mirror over the four input corners | at least 50 | 138 | mV | ff_hot | met |
+| Stack feed current over the current into the i1 pin, 1.62 and 1.98 V | 0.99 to 1.01 | 0.9964 to 1.0010 | | ss_cold, ff_hot | met |
+| Gain change from 1.62 to 1.98 V at the corner's process and temperature | at most 1 | 0.70 | % | ff_hot | met |
+| Loop overdrive at the smallest loop current | at least 100 | 115 | mV | ss_cold | met |
+| M5's drain against its node, over the four input corners | at most 15 | 4.7 | mV | tt | met |
+| Phase margin of the drain servos of M5 | at least 60 | 64.5 | degrees | ss_cold | met |
+| Copy ratio of the pfet returns, output over diode current | 0.997 to 1.003 | 0.9997 to 1.0097 | | ss_cold, ff_hot | high end missed at ff_hot, pending |
+| Saturation margin of the output-side return devices | at least 50 | 70 | mV | ss_cold | met |
+| Pole of the fitted model, from y with x = 8 uA DC | at least 20 | 24.4 | MHz | ff_hot | met |
+| Gain of the model fitted to the transistors | 0.85 to 1.15 | 0.931 | | ff_hot | met |
 
-The two drawn cells also have configurations of their own, each with zero DRC
-errors (Magic's full rules and the kit's KLayout deck), an LVS match and one
-row on the extracted cell, from `signoff run signoff/mtl_core.toml` and
-`signoff run signoff/out_mirror.toml` on the same day:
+The three drawn cells also have configurations of their own, each with zero
+DRC errors (Magic's full rules and the kit's KLayout deck), an LVS match and
+one row on the extracted cell, from `signoff run signoff/mtl_core.toml`,
+`signoff run signoff/out_mirror.toml` and `signoff run
+signoff/input_mirrors.toml` on the same day, each ending SIGNOFF PASS:
 
 | Cell | Size | Row | Limit | Worst | Where |
 |---|---|---|---|---|---|
-| mtl_core | 79.5 x 21.5 um | squarer error F(J) - 2 I1 - J^2/(8 I1) at J = +-16 uA | at most 5% FS | 3.96% FS | tt |
-| out_mirror | 188.5 x 28.5 um | A-side fold mirror gain against side B | 0.99 to 1.01 | 1.0025 | ff_hot |
+| mtl_core | 154.8 x 40.4 um | squarer error F(J) - 2 I1 - J^2/(8 I1) at J = +-16 uA | at most 5% FS | 2.08% FS | ff_hot |
+| out_mirror | 188.5 x 28.5 um | A-side fold mirror gain against side B | 0.99 to 1.01 | 0.9992 | ss_cold |
+| input_mirrors | 79.4 x 39.1 um | A-to-B copy ratio of input xp through both returns | 0.99 to 1.01 | 1.000 | every corner |
 
-Rows that are not met yet, and parts that are not built, are listed in
-signoff/pending, which CI prints on every run. The squarer row of mtl_core is
-met at the three corners but not at four crossings of the supply and
-temperature ranges, recorded by `make crossings` in doc/runs/crossings.txt,
-and that miss is listed there as a row of the project's own.
+Rows that are not met yet are listed in signoff/pending, which CI prints on
+every run. Two rows of the crossings of the supply, temperature and passive
+ranges, recorded by `make crossings` in doc/runs/crossings.txt, are listed
+there as rows of the project's own: the mtl_core squarer row, and the gain's
+supply change at ss and 125 C.
 
 ## Pins
 
@@ -140,7 +152,8 @@ and the tests of the measurement code:
 `make layout` builds the GDS of the drawn cells from their scripts into
 build/gds/, and `make model` compiles the Verilog-A model into
 build/tsuga_quad.osdi. `make signoff` builds both and runs every row at every
-corner as CI does (about 7 minutes on 8 cores).
+corner as CI does (about 8 minutes on 8 cores, and about 20 more for the
+planted faults).
 
 These targets record runs that CI does not make, failures too, each in
 doc/runs/ under its own name:
@@ -161,7 +174,7 @@ doc/runs/ under its own name:
 |---|---|
 | spice/ | one block a file, and the top level tsuga_quad.spice |
 | bench/ | ngspice decks, one a figure group, and the common bench harness |
-| layout/ | Magic scripts that draw mtl_core and out_mirror |
+| layout/ | Magic scripts that draw input_mirrors, mtl_core and out_mirror |
 | measure/ | Python measurement code: raw files, surface fit, THD, trim search, model fit and records |
 | model/ | the Verilog-A model |
 | signoff/ | sign-off configurations (the whole circuit, and each drawn cell), the locked limits and the pending list |

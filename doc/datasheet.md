@@ -16,16 +16,16 @@ devices and runs from one supply of 1.62 to 1.98 V over -40 to 125 C.
    |  |  |  |                          |
  +-v--v--v--v-------+   vcp, i1   +----v------------------+
  | input_mirrors    |<------------| bias                  |
- | cascode nfet     |             | I1 units, stack feed, |
- | copies (k = 1),  |             | fold, cascode and DAC |
+ | (drawn) cascode  |             | I1 units, stack feed, |
+ | nfet copies,     |             | fold, cascode and DAC |
  | pfet returns     |             | references            |
  +--+-----------+---+             +--+--------+-------+---+
     | J_A=k(x+y)| J_B=k(x-y)         | I1     | vbf,  | idac
  +--v-----------v---+                | copy   | vbcg, |
- | mtl_core (drawn) |<---------------+        | vcn   |
+ | mtl_core (drawn) |<---------------+        | vck   |
  | stack M1, M2,    |                         |       |
  | loops M3..M6,    |                         |       |
- | A and B          |                         |       |
+ | M5 drain servos  |                         |       |
  +--+-----------+---+                         |       |
     | F_A       | F_B                         |       |
  +--v-----------v---+                         |       |
