@@ -122,7 +122,8 @@ crossings: layout model
 	  exit $$failed; } 2>&1 | tee $(RUNS)/crossings.txt
 
 # Datasheet plots, drawn from named runs into doc/plots. Each run's log begins
-# with its command line, which the plotting script prints beside its plot.
+# with its command line, which the plotting script prints beside its plot. A
+# run that misses a row still draws its plot; one that failed otherwise stops.
 PLOTS := build/plots
 PLOT_RUNS := linearity:tt linearity:ff_hot bandwidth:tt bandwidth:ss_cold bandwidth:ff_hot \
 	thd:tt trim:tt trim:ss_cold trim:ff_hot
@@ -134,7 +135,9 @@ plots: layout model
 	  if [ $$bench = trim ]; then samples=20; fi; \
 	  command="signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 2 --out $(PLOTS)/$$bench.$$corner"; \
 	  echo "$$command"; \
-	  { echo "$$command"; $$command; } > $(PLOTS)/$$bench.$$corner.log 2>&1 || { tail -n 20 $(PLOTS)/$$bench.$$corner.log; exit 1; }; \
+	  { echo "$$command"; $$command; } > $(PLOTS)/$$bench.$$corner.log 2>&1 \
+	    || grep -q '^row [^,]*, missed' $(PLOTS)/$$bench.$$corner.log \
+	    || { tail -n 20 $(PLOTS)/$$bench.$$corner.log; exit 1; }; \
 	done
 	for cell in $(LAYOUTS); do \
 	  command="klayout -zz -r doc/plots/layout_png.py -rd gds=build/gds/$$cell.gds -rd png=$(PLOTS)/$$cell.layout.png"; \

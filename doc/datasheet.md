@@ -113,9 +113,9 @@ over 20 mismatch samples at each corner where a row says so. Typical is the
 tt corner without mismatch. Source names the run that made the figure, and the
 netlist it simulated:
 
-- T: the transistors, with mtl_core and out_mirror simulated from their
-  extracted layouts (capacitance only) and bias, input_mirrors and trim_dac
-  from their schematics with junction areas and estimated wire loads.
+- T: the transistors, with input_mirrors, mtl_core and out_mirror simulated
+  from their extracted layouts (capacitance only) and bias and trim_dac from
+  their schematics with junction areas and estimated wire loads.
 - M: the Verilog-A model, fitted to T at the same corner.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
@@ -130,63 +130,72 @@ Runs:
 |---|---|---|
 | S | `signoff run signoff/tsuga_quad.toml` | 24 December 2026 |
 | C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026 |
-| L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026 |
-| R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026 |
+| L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror and summing-node repairs, not run again since |
+| R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026, on the design before those repairs, not run again since |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply power | 1.8 V, 27 C, x = y = 8 uA, bench currents included | | 413.6 | | uW | S, T, tt only |
-| Supply current of the part | x = y = 0, bench currents excluded | 163.8 | 167.5 | 170.8 | uA | S, T (model bench) |
-| Gain against x y / (2 I1) | x = y = ±8 uA | 0.918 | 1.009 | 1.082 | | S, T |
-| Gain over mismatch | x = y = ±8 uA, 20 samples a corner | 0.896 | | 1.115 | | S, T |
-| Linearity error | worst residual of a x y + b x + c y + d, 9 x 9 grid | | 0.19 | 0.90 | % FS | S, T |
-| Linearity error over mismatch | 20 samples a corner | | | 2.07 | % FS | S, T |
+| Supply power | 1.8 V, 27 C, x = y = 8 uA, bench currents included | | 479.8 | | uW | S, T, tt only |
+| Supply current of the part | x = y = 0, bench currents excluded | 198.3 | 204.3 | 208.7 | uA | S, T (model bench) |
+| Gain against x y / (2 I1) | x = y = ±8 uA | 0.936 | 1.000 | 1.028 | | S, T |
+| Gain over mismatch | x = y = ±8 uA, 20 samples a corner | 0.911 | | 1.082 | | S, T |
+| Gain change with the supply | 1.62 to 1.98 V at the corner's process and temperature | | 0.49 | 0.70 | % | S, T |
+| Stack feed over the i1 pin current | 1.62 and 1.98 V | 0.9964 | | 1.0010 | | S, T |
+| Linearity error | worst residual of a x y + b x + c y + d, 9 x 9 grid | | 0.22 | 0.84 | % FS | S, T |
+| Linear x and y terms of the fit | at 8 uA, the larger | | 0.59 | 2.08 | % FS | S, T |
+| Linearity error over mismatch | 20 samples a corner | | | 2.23 | % FS | S, T |
 | Linearity error, fine grid | 33 x 33 grid | 0.08 | 0.26 | 0.93 | % FS | R, M |
-| Bandwidth (-3 dB) from y | x = 8 uA DC | 22.8 | 27.9 | 32.8 | MHz | S, T |
-| Model pole Fp | fitted to the AC response from y | 23.7 | 29.2 | 34.1 | MHz | S, M |
-| THD | x = 8 uA DC, y = 8 uA peak at 1 MHz | 0.31 | 0.35 | 0.49 | % | S, T |
-| Four-quadrant product error | supply ramp, then the four quadrants in 1 us steps | | 2.0 | 10.1 | % | S, T |
-| Demodulation, in phase | x, y 8 uA peak at 1 MHz, average over 1.6 uA times the gain | 0.982 | 0.994 | 1.000 | | S, T |
-| Demodulation, quadrature | 90 degrees, average less the zero-input output | | 0.042 | 0.082 | % FS | S, T |
-| Output offset, code 16 | 20 samples a corner | | | 581.5 | nA | S, T |
-| Output offset after trim | code found at 27 C and 1.8 V, 20 samples a corner | | | 125.7 | nA | S, T |
-| Trim range below code 16 | code 0 against code 16 | 1.095 | | 1.158 | uA | S, T |
-| Trim range above code 16 | code 31 against code 16 | 1.027 | | 1.085 | uA | S, T |
+| Bandwidth (-3 dB) from y | x = 8 uA DC | 22.7 | 27.4 | 30.4 | MHz | S, T |
+| Model pole Fp | fitted to the AC response from y | 24.4 | 29.3 | 32.0 | MHz | S, M |
+| THD | x = 8 uA DC, y = 8 uA peak at 1 MHz | 0.33 | 0.33 | 0.46 | % | S, T |
+| Four-quadrant product error | supply ramp, then the four quadrants in 1 us steps | | 0.84 | 9.1 | % | S, T |
+| Demodulation, in phase | x, y 8 uA peak at 1 MHz, average over 1.6 uA times the gain | 0.984 | 0.995 | 1.001 | | S, T |
+| Demodulation, quadrature | 90 degrees, average less the zero-input output | | 0.035 | 0.039 | % FS | S, T |
+| Output offset, code 16 | 20 samples a corner | | | 457.3 | nA | S, T |
+| Output offset, code 16, signed spread | 3 sigma about the mean of 20 samples | | | 639.6 | nA | S, T |
+| Output offset after trim | code found at 27 C and 1.8 V, 20 samples a corner | | | 98.1 | nA | S, T |
+| Trim range below code 16 | code 0 against code 16 | 1.118 | | 1.204 | uA | S, T |
+| Trim range above code 16 | code 31 against code 16 | 1.045 | | 1.129 | uA | S, T |
 | Trim step, code 15 to 16 | in LSB, 20 samples a corner | 0.869 | | 1.115 | LSB | S, T |
-| Trim LSB | (code 31 - code 0) / 31 | 69.9 | 70.9 | 71.6 | nA | S, T (model bench) |
-| Model DC error | worst model against transistors, 9 x 9 grid | | 0.085 | 0.32 | % FS | S, M and T |
-| Output compliance, low edge | gain within 1% of its value at vdd/2 | | 0.28 | 0.33 | V | C, T |
-| Output compliance, high edge | gain within 1% of its value at vdd/2 | 1.44 | 1.58 | | V | C, T |
-| Output resistance | out at vdd/2 | 12.2 | 14.3 | 14.3 | MOhm | C, T |
+| Trim LSB | (code 31 - code 0) / 31 | 71.5 | 72.7 | 73.9 | nA | S, T (model bench) |
+| Model DC error | worst model against transistors, 9 x 9 grid | | 0.090 | 0.20 | % FS | S, M and T |
+| Output compliance, low edge | gain within 1% of its value at vdd/2 | | 0.31 | 0.37 | V | C, T |
+| Output compliance, high edge | gain within 1% of its value at vdd/2 | 1.44 | 1.60 | | V | C, T |
+| Output resistance | out at vdd/2 | 12.1 | 19.4 | 19.4 | MOhm | C, T |
 | Input pin voltage | x, y over ±8 uA | 0.62 | 0.68 to 0.76 | 0.80 | V | C, T |
-| i1 pin voltage | I1 = 10 uA | 0.89 | 0.93 | 0.97 | V | C, T |
-| Supply rejection, x = y = 0 | output current per volt on vdd, 1 kHz | | 0.0022 | 0.0057 | uA/V | C, T |
-| Supply rejection, x = y = 0 | 1 MHz | | 0.025 | 0.037 | uA/V | C, T |
-| Supply rejection, x = y = 8 uA | 1 kHz | | 0.19 | 1.01 | uA/V | C, T |
-| Supply rejection, x = y = 8 uA | 1 MHz | | 0.29 | 1.71 | uA/V | C, T |
-| Output noise density | x = 8 uA, y = 0, at 1 kHz | 39.7 | 45.5 | 50.7 | pA/√Hz | C, T, ngspice .noise |
-| Output noise density | at 1 MHz | 5.4 | 5.5 | 5.7 | pA/√Hz | C, T, ngspice .noise |
-| Output noise, 1 kHz to 1 MHz | integrated | 6.7 | 6.9 | 7.1 | nA rms | C, T, ngspice .noise |
+| i1 pin voltage | I1 = 10 uA | 0.90 | 0.94 | 0.98 | V | C, T |
+| Supply rejection, x = y = 0 | output current per volt on vdd, 1 kHz | | 0.0014 | 0.0023 | uA/V | C, T |
+| Supply rejection, x = y = 0 | 1 MHz | | 0.048 | 0.063 | uA/V | C, T |
+| Supply rejection, x = y = 8 uA | 1 kHz | | 0.047 | 0.093 | uA/V | C, T |
+| Supply rejection, x = y = 8 uA | 1 MHz | | 0.11 | 2.77 | uA/V | C, T |
+| Output noise density | x = 8 uA, y = 0, at 1 kHz | 45.1 | 49.5 | 52.6 | pA/√Hz | C, T, ngspice .noise |
+| Output noise density | at 1 MHz | 5.4 | 5.7 | 6.0 | pA/√Hz | C, T, ngspice .noise |
+| Output noise, 1 kHz to 1 MHz | integrated | 7.2 | 7.2 | 7.3 | nA rms | C, T, ngspice .noise |
 
 The bandwidth is set mainly by the pfet return mirrors and the summing nodes,
 and it is lowest at ff_hot. The output offset is a magnitude, and the worst
-untrimmed part of 60 is 581.5 nA, so every part needs the trim.
+untrimmed part of 60 is 457.3 nA, so every part needs the trim. The linear x
+and y terms are the input-referred feedthrough that the fit removes. At ff_hot
+the pfet returns still copy up to 0.97% high, which leaves a y term of 2.08% FS,
+above the 1% FS that the design aims at.
 
 Supply rejection is measured with the bench's 1 MOhm input shunts compensated
-and the load's far end held still, so it is the part's own. At full-scale
-inputs it is worst at ss_cold (1.01 uA/V at 1 kHz, or about 31% of full scale
-for each volt), where the gain still follows the supply at 1.62 V. If your
-supply carries ripple at low voltage and low temperature, filter it or
-regulate it. The noise figures are ngspice estimates from .noise, and they
-include the 10 kOhm load's own thermal noise (1.1 to 1.6 pA/√Hz), which
-is small beside the part's noise.
+and the load's far end held still, so it is the part's own. The loop stack is
+fed by a cascoded copy of I1 and the summing nodes sit at a level referred to
+vss, so at full-scale inputs the rejection at 1 kHz is 0.093 uA/V worst
+(ss_cold), and the gain moves at most 0.70% from 1.62 to 1.98 V. At 1 MHz and
+ss_cold it is 2.77 uA/V, because the stack reference's loop no longer follows
+the ripple there. If your supply carries ripple near 1 MHz at low temperature,
+filter it. The noise figures are ngspice estimates from .noise, and they
+include the 10 kOhm load's own thermal noise (1.3 to 1.6 pA/√Hz), which is
+small beside the part's noise.
 
 ## Plots
 
 The plots are in doc/plots/ beside the script that drew them
 (doc/plots/plots.py, run by `make plots`, which also names the run behind each
-plot in doc/plots/plots.log). Each comes from the transistors, with mtl_core
-and out_mirror extracted.
+plot in doc/plots/plots.log). Each comes from the transistors, with
+input_mirrors, mtl_core and out_mirror extracted.
 
 | Plot | Content |
 |---|---|
@@ -195,7 +204,7 @@ and out_mirror extracted.
 | ac_response.png | the response from y, x = 8 uA DC, at the three corners |
 | thd_spectrum.png | the harmonics of out at 1 MHz at tt |
 | trim_offset.png | the output offset at code 16 and after trim, 20 samples at each corner |
-| mtl_core_layout.png, out_mirror_layout.png | the drawn cells |
+| input_mirrors_layout.png, mtl_core_layout.png, out_mirror_layout.png | the drawn cells |
 
 ![DC transfer at tt](plots/dc_transfer.png)
 
@@ -222,10 +231,10 @@ load in place. Then the code is held at every supply and temperature.
 
 The trim bench does exactly this on each mismatch sample (measure/trim.py) and
 then moves the same sample, with the code held, to the corner's temperature and
-supply. Over 20 samples at each corner, the trimmed offset is at most 33.7 nA
-at tt, 125.7 nA at ss_cold and 84.1 nA at ff_hot (run S), against 496.9,
-581.5 and 421.3 nA at code 16. The trim range is 1.03 uA or more on each
-side of code 16, and one LSB is about 71 nA.
+supply. Over 20 samples at each corner, the trimmed offset is at most 36.3 nA
+at tt, 98.1 nA at ss_cold and 79.6 nA at ff_hot (run S), against 405.8,
+457.3 and 363.8 nA at code 16. The trim range is 1.04 uA or more on each
+side of code 16, and one LSB is about 72 nA.
 
 ## Behavioural model
 
@@ -293,20 +302,21 @@ The in-phase ratio is the average over whole cycles divided by 1.6 uA times
 code 16, as the demodulation row does, and that offset weighs four times as
 much at 4 uA, which is why the ratio falls to 0.936 at ff_hot there. The model's
 quadrature average stays below 0.001% FS at every frequency, where the
-transistors give 0.004 to 0.082% FS at 1 MHz (run S). The model has one pole
+transistors give 0.024 to 0.039% FS at 1 MHz (run S). The model has one pole
 on the output and no delay between its x and y paths, so it cannot show that
 leakage, and it has no distortion but the cubic term. Use the transistor
 figures for THD and quadrature.
 
 ## Layout
 
-mtl_core and out_mirror are drawn by the Magic scripts layout/mtl_core.tcl and
-layout/out_mirror.tcl, which `make layout` runs. Both cells have zero DRC
-errors under Magic's full rules and the kit's KLayout deck, and match their
-schematics in netgen.
+input_mirrors, mtl_core and out_mirror are drawn by the Magic scripts
+layout/input_mirrors.tcl, layout/mtl_core.tcl and layout/out_mirror.tcl, which
+`make layout` runs. All three cells have zero DRC errors under Magic's full
+rules and the kit's KLayout deck, and match their schematics in netgen.
 
 | Cell | Size | Arrangement |
 |---|---|---|
+| input_mirrors | 79.4 x 39.1 um | each input's diode and its A and B copies as finger pairs A B, D D, B A with end dummies; pfet returns as pairs A B B A A B B A with end dummies; ra, a, b, rb on four mirrored tracks |
 | mtl_core | 154.8 x 40.4 um | the vss-row devices M4A M5B M2 M5A M4B mirrored in common centroid with end dummies; M3A, M1 and M3B each split into two one-finger pockets over deep n-well, cross-coupled on two rows about the vss row (M3A M1 M3B above, M3B M1 M3A below); M6A and M6B with their drain servos at the sides |
 | out_mirror | 188.5 x 28.5 um | fold sources interdigitated ABAB with dummies, common-gate devices beside them, A-side fold mirror bottoms interdigitated A O O A with island dummies |
 
@@ -331,6 +341,19 @@ tied to vss on an island of its own at each end. The cascodes XMKA and XMKO
 form a mirrored pair on the row above, between island dummies. Their gate vck
 comes from the bias block, about 0.17 V above the unit gate vcn.
 
+Each input's three bottom devices (its diode and the copies into the A and B
+paths) share one gate. They are drawn as three source-sharing finger pairs,
+A B, D D, B A, so the three centroids coincide, with a dummy finger tied to vss
+at both ends of every group. Each cascode finger sits directly over its bottom
+finger, and the four groups sit in one row in the order xp, yp, yn, xn. The
+pfet returns use eight source-sharing pairs in the order A B B A A B B A, each
+pair holding one diode and one output finger, so the diode and output of both
+returns share one centroid, with a vdd dummy at each end of the row. The nets
+ra, a, b and rb run on four metal3 tracks of equal length, 1.1 um apart, in a
+mirrored order.
+
+![input_mirrors](plots/input_mirrors_layout.png)
+
 ![mtl_core](plots/mtl_core_layout.png)
 
 ![out_mirror](plots/out_mirror_layout.png)
@@ -343,7 +366,7 @@ equation holds only if every gate-source voltage in it has the same threshold,
 and a shared p-well would give M1 and the M3 devices a body effect that
 differs with the current. The low-threshold device leaves enough room for the
 two stacked gate-source voltages at 1.62 V in ss and -40 C, where the loop
-still needs 100 mV of overdrive to stay in strong inversion (106 mV is
+still needs 100 mV of overdrive to stay in strong inversion (115 mV is
 measured there).
 
 The core is not flipped onto pfets. pfet_01v8 above L = 0.5 um has a threshold
@@ -355,7 +378,7 @@ The input copies use k = 1. Each bottom device is an exact copy of its diode
 (nfet_01v8, W/L 3, 7.7 um^2, in strong inversion), so the copies match the
 diodes without a ratio error and their current mismatch stays low. With the
 loop devices at W/L 1.2 the squarer gain then sits near 1 at tt and spreads to
-0.92 at ff_hot and 1.08 at ss_cold, centred in the ±15% band. A scaled copy
+0.94 at ff_hot and 1.03 at ss_cold, centred in the ±15% band. A scaled copy
 would only move that spread.
 
 The trim DAC units are long pfet_01v8 devices (W/L 1/16) in strong inversion.
@@ -368,9 +391,12 @@ within 0.87 to 1.12 LSB over 60 samples.
 
 - Noise is an estimate from ngspice's .noise, which has no periodic noise
   analysis, and its devices are silent in transient.
-- bias, input_mirrors and trim_dac are not drawn. They are simulated from
-  their schematics with junction areas and estimated wire loads, so their
-  wiring is an estimate.
+- bias and trim_dac are not drawn. They are simulated from their schematics
+  with junction areas and estimated wire loads, so their wiring is an
+  estimate.
+- The law range (run L) and the long records on the model (run R) were made
+  before the stack feed, return, drain servo, fold mirror and summing-node
+  repairs and before input_mirrors was drawn, and were not run again.
 - The extraction is capacitance only, with no wire resistance or inductance.
 - Mismatch is run as 20 fixed-seed samples at each corner, which shows the
   spread but not a yield.
