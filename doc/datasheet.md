@@ -401,9 +401,11 @@ within 0.87 to 1.12 LSB over 60 samples.
 - Mismatch is run as 20 fixed-seed samples at each corner, which shows the
   spread but not a yield.
 - The mtl_core squarer row of the cell's own configuration (at most 5% FS)
-  misses at four crossings of the supply and temperature ranges (10.2% FS
-  worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). The whole circuit
-  still meets its rows at those crossings.
+  misses at four crossings of the supply and temperature ranges (8.09% FS
+  worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). At the crossings the
+  whole circuit misses only what it misses at the corners (feedthrough and the
+  return copy at the fast, hot end), and the gain's supply change at ss and
+  125 C (1.37% against 1%).
 - The model is compared with the transistors on the DC grid at each corner,
   and at one point of each long record. Its transient behaviour is checked
   only at those points.
