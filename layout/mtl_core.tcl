@@ -254,6 +254,17 @@ proc strap {x bottom} {
     rect m1 [expr {$x - 0.115}] -14.9 [expr {$x + 0.115}] [expr {$bottom + 0.1}]
 }
 
+# Place one servo input device, its inner and outer strips dropped to their
+# nets and its gate to the net that it senses
+proc servo_input {c side inner outer gate} {
+    global input
+    origin $input $c 1.0
+    strip_drop [expr {$c - $side * 0.645}] -3.18 -2.4 -2.8 $inner
+    strip_drop [expr {$c + $side * 0.645}] -3.18 -2.4 -2.8 $outer
+    rect m1 [expr {$c - 0.25}] 5.025 [expr {$c + 0.25}] 5.465
+    drop $c 5.245 $gate
+}
+
 # Place each servo beside its M6, mirrored about the axis
 # The pfets share one n-well row above the nets that the servo uses, and the
 # nfets sit on the vss tap row below them, so every terminal drops straight to
@@ -262,18 +273,8 @@ foreach {side tail sink held node mirror_net out} {-1 taila sinka d5a a mirrora 
     set s $side
 
     # Input pair, node side nearer the array, sources facing each other
-    set c [expr {$s * 43.0}]
-    origin $input $c 1.0
-    strip_drop [expr {$c - $s * 0.645}] -3.18 -2.4 -2.8 $mirror_net
-    strip_drop [expr {$c + $s * 0.645}] -3.18 -2.4 -2.8 $tail
-    rect m1 [expr {$c - 0.25}] 5.025 [expr {$c + 0.25}] 5.465
-    drop $c 5.245 $node
-    set c [expr {$s * 45.0}]
-    origin $input $c 1.0
-    strip_drop [expr {$c - $s * 0.645}] -3.18 -2.4 -2.8 $tail
-    strip_drop [expr {$c + $s * 0.645}] -3.18 -2.4 -2.8 $sink
-    rect m1 [expr {$c - 0.25}] 5.025 [expr {$c + 0.25}] 5.465
-    drop $c 5.245 $held
+    servo_input [expr {$s * 43.0}] $s $mirror_net $tail $node
+    servo_input [expr {$s * 45.0}] $s $tail $sink $held
 
     # Tail and load from the fold reference, sources joined to the n-well tap
     set c [expr {$s * 49.5}]

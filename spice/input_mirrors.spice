@@ -62,8 +62,8 @@ XMOB pob rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 
 XMOBC b vcp pob vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 
 * cascode gate
-* A quarter-size replica of the diode-side stack at 4 uA, the mean return
-* current, sets vcp one level-shift VSG below its own gate node. The diode-side
+* A quarter-size replica of the diode-side stack at 4 uA, a quarter of the
+* mean return current, sets vcp one level-shift VSG below its own gate node. The diode-side
 * cascodes then sit near their VDS(sat) and leave the rest of VSG(XMRA) to the
 * bottoms, which the output side copies. XMPS sits in an n-well of its own, tied
 * to its source, so no body effect enters the shift. The 4 uA leaves through

@@ -33,8 +33,8 @@ XM7A taila vbf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20
 XM8A sinka d5a taila vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM9A mirrora a taila vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * L = 4 um keeps the mirror's copy error small although its output sits
-* 0.6 to 0.9 V above the diode. The output device has two fingers, so it
-* balances the 2 uA load at a 1 uA half.
+* 0.6 to 0.9 V above the diode. The output device has two fingers, so at
+* twice the 1 uA of its diode it balances the 2 uA load.
 XM10A sinka sinka vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM11A mirrora mirrora vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM12A g6a mirrora vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -51,22 +51,13 @@ XM5B d5b b vss vss sky130_fd_pr__nfet_01v8_lvt w=5.8 l=4.8 nf=2 ad=1.26 as=1.26 
 XM6B db g6b d5b vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * drain servo B
-* Holds d5b at node B by driving M6's gate. Node B sits at 0.36 to 0.8 V,
-* too low for an nfet pair, so the pair is pfet_01v8_lvt at W/L 8 for a low
-* VSG at ss and -40 C. Its tail and the output load are single fingers of the
-* fold reference unit, 2 uA each.
+* Same as servo A, on d5b and node B.
 XM7B tailb vbf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM8B sinkb d5b tailb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM9B mirrorb b tailb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L = 4 um keeps the mirror's copy error small although its output sits
-* 0.6 to 0.9 V above the diode. The output device has two fingers, so it
-* balances the 2 uA load at a 1 uA half.
 XM10B sinkb sinkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM11B mirrorb mirrorb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM12B g6b mirrorb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM13B g6b vbf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Gate capacitance to vss sets the dominant pole on g6b, for about 65
-* degrees of phase margin. g6b sits a VGS above d5b, so the channel stays
-* inverted.
 XM14B vss g6b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends mtl_core

@@ -318,7 +318,7 @@ rules and the kit's KLayout deck, and match their schematics in netgen.
 |---|---|---|
 | input_mirrors | 79.4 x 39.1 um | each input's diode and its A and B copies as finger pairs A B, D D, B A with end dummies; pfet returns as pairs A B B A A B B A with end dummies; ra, a, b, rb on four mirrored tracks |
 | mtl_core | 154.8 x 40.4 um | the vss-row devices M4A M5B M2 M5A M4B mirrored in common centroid with end dummies; M3A, M1 and M3B each split into two one-finger pockets over deep n-well, cross-coupled on two rows about the vss row (M3A M1 M3B above, M3B M1 M3A below); M6A and M6B with their drain servos at the sides |
-| out_mirror | 188.5 x 28.5 um | fold sources interdigitated ABAB with dummies, common-gate devices beside them, A-side fold mirror bottoms interdigitated A O O A with island dummies |
+| out_mirror | 188.5 x 28.5 um | fold sources interdigitated in finger pairs (A BB AA BB ... AA B) with island dummies at both ends, common-gate devices beside them, A-side fold mirror bottoms interdigitated A O O A with island dummies |
 
 Each of M3A, M1 and M3B is drawn as two one-finger pockets. A pocket is a
 p-well of its own over deep n-well, with its bulk and tap tied to its source
