@@ -1,0 +1,112 @@
+# Untrimmed offset spread, three attempts
+
+Row offset_untrimmed_spread holds the signed output offset at code 16 within
+-520 to +520 nA as the mean plus and minus 3 sigma of 20 samples, at tt,
+ss_cold and ff_hot. The limit keeps the DAC's ends (about +-1.05 uA) beyond
+6 sigma. The design is the one of 24 December 2026 with input_mirrors,
+mtl_core and out_mirror drawn. None of the three attempts below is kept.
+
+## How large the spread is
+
+Signed untrimmed offset at ss_cold, figure and sigma as signoff reports them
+
+| Netlist | Samples | Mean (nA) | Sigma (nA) | Figure (nA) |
+|---|---|---|---|---|
+| extracted | 20 | -73.1 | 188.8 | -639.6 |
+| schematic | 20 | 116.5 | 327.5 | 1098.9 |
+| extracted | 100 | -11.4 | 262.5 | -798.8 |
+| schematic | 100 | 35.2 | 265.9 | 833.0 |
+
+The offset without mismatch is 1.8 nA on both netlists, so the mean of either
+set of 20 samples is sampling noise. The two netlists draw different
+numbers for each device, and over 100 samples they agree at 263 to 266 nA of
+sigma. The 20-sample figures, 189 nA extracted and 328 nA schematic, lie at
+either side of that, as 20 samples allow (about 16% of sigma). The row needs
+a sigma of 173 nA or less at zero mean, so the variance has to fall by about
+57%.
+
+The schematic baseline over 20 samples gives 941.0 nA at tt (mean 94, sigma
+282) and 801.4 nA at ff_hot (mean 72, sigma 243).
+
+Commands, each at ss_cold unless named
+
+    signoff sim signoff/tsuga_quad.toml trim --corner ss_cold --samples 20 --schematic -j 2 --out build/sim/base
+    signoff sim signoff/tsuga_quad.toml trim --corner ss_cold --samples 20 -j 2 --out build/sim/base_ext
+    signoff sim signoff/tsuga_quad.toml trim --corner ss_cold --samples 100 --schematic -j 2 --out build/sim/base100
+    signoff sim signoff/tsuga_quad.toml trim --corner ss_cold --samples 100 -j 2 --out build/sim/base100_ext
+    signoff sim signoff/tsuga_quad.toml trim --corner tt --samples 20 --schematic -j 2 --out build/sim/base_tt
+    signoff sim signoff/tsuga_quad.toml trim --corner ff_hot --samples 20 --schematic -j 2 --out build/sim/base_ff_hot
+
+Each attempt ran these three, with its own folder
+
+    signoff sim signoff/tsuga_quad.toml trim --corner ss_cold --samples 20 --schematic -j 2 --out build/sim/NAME.trim
+    signoff sim signoff/tsuga_quad.toml bandwidth --corner ff_hot --schematic --out build/sim/NAME.bw
+    signoff sim signoff/out_mirror.toml out_mirror --corner ff_hot --schematic --out build/sim/NAME.om
+
+The schematic baseline at ff_hot gives a bandwidth of 25.95 MHz and an
+fa_pole_mhz of 157.9 (124.5 extracted). The extracted bandwidth is about 2.3 MHz lower than the schematic's,
+so a schematic figure under about 22.5 MHz fails the 20 MHz row once drawn.
+
+## Attempt 1, wider fold mirror bottoms
+
+XMBA and XMBO from w=2 l=2 nf=2 to w=4 l=2 nf=4, twice the gate area at equal
+L and equal finger, cascodes unchanged.
+
+| Figure | Baseline | Attempt 1 |
+|---|---|---|
+| spread at ss_cold, 20 samples, schematic | 1098.9 nA | 1070.6 nA |
+| mean, sigma | 116.5, 327.5 | 114.7, 318.6 |
+| bandwidth at ff_hot, schematic | 25.95 MHz | 25.67 MHz |
+| fa_pole_mhz at ff_hot, schematic | 157.9 | 129.3 |
+
+Sigma fell by 3%. On the same draws the halved variance of the fold mirror
+takes 5,200 nA^2, so its share is near 100 nA of sigma; removing all of it
+would leave the spread near 1000 nA. The pole, by the extracted-to-schematic
+ratio of today (0.79), would land near 102 MHz extracted, so a further
+doubling would break the 90 MHz floor.
+
+## Attempt 2, larger loop devices
+
+M1, M2, M3A, M4A, M5A, M3B, M4B, M5B and the bias replicas of M1 and M2
+(XM1r, XM2r, XM1d, XM2d) from w=5.8 l=4.8 to w=7 l=5.8, nf=2, W/L 1.21 kept,
+gate area times 1.46.
+
+| Figure | Baseline | Attempt 2 |
+|---|---|---|
+| spread at ss_cold, 20 samples, schematic | 1098.9 nA | 977.9 nA |
+| mean, sigma | 116.5, 327.5 | 106.2, 290.6 |
+| bandwidth at ff_hot, schematic | 25.95 MHz | 22.05 MHz |
+| fa_pole_mhz at ff_hot, schematic | 157.9 | 157.7 |
+
+The largest share. Sigma fell by 11%, which puts the loop devices near 266 nA
+of the 328 nA in these draws (about 216 nA of the 264 nA sigma of 100
+samples). The bandwidth fell 3.9 MHz on the schematic, to about 19.7 MHz once
+drawn, because node A's pole follows the loop devices' gate area at fixed
+W/L. The attempt misses both rows.
+
+## Attempt 3, larger fold sources
+
+XMFA and XMFB from w=130 l=6 nf=13 to w=260 l=12 nf=26, equal W/L and so
+equal current, gate area times 4.
+
+| Figure | Baseline | Attempt 3 |
+|---|---|---|
+| spread at ss_cold, 20 samples, schematic | 1098.9 nA | 1062.7 nA |
+| mean, sigma | 116.5, 327.5 | 93.0, 323.3 |
+| bandwidth at ff_hot, schematic | 25.95 MHz | 24.44 MHz |
+| fa_pole_mhz at ff_hot, schematic | 157.9 | 149.9 |
+
+Sigma fell by 1.3%, a fold-source share near 60 nA. The doubled drain area on
+da and db cost 1.5 MHz.
+
+## Why the row is out of reach by sizing
+
+From the three paired runs, the 264 nA of sigma splits roughly into the loop
+devices 216 nA, the fold mirror 82 nA, the fold sources 49 nA and all other
+devices 121 nA. With the fold mirror and fold
+sources removed altogether, sigma would still be near 248 nA. Reaching 173 nA
+needs the loop share under about 110 nA, which is four times their area, and
+node A's pole would fall by the same factor, taking the bandwidth far under
+20 MHz. The row needs a lower loop offset from the topology rather than larger
+devices. A lower gm/I in M3 and M5 would need a W/L under 1.2, which costs
+stack margin at ss_cold (Design review, finding 14).
