@@ -109,4 +109,5 @@ needs the loop share under about 110 nA, which is four times their area, and
 node A's pole would fall by the same factor, taking the bandwidth far under
 20 MHz. The row needs a lower loop offset from the topology rather than larger
 devices. A lower gm/I in M3 and M5 would need a W/L under 1.2, which costs
-stack margin at ss_cold (Design review, finding 14).
+stack margin at ss_cold (Design review, the finding that W/L 1.2 costs about
+134 mV of stack).
