@@ -103,11 +103,11 @@ da and db cost 1.5 MHz.
 
 From the three paired runs, the 264 nA of sigma splits roughly into the loop
 devices 216 nA, the fold mirror 82 nA, the fold sources 49 nA and all other
-devices 121 nA. With the fold mirror and fold
-sources removed altogether, sigma would still be near 248 nA. Reaching 173 nA
-needs the loop share under about 110 nA, which is four times their area, and
-node A's pole would fall by the same factor, taking the bandwidth far under
-20 MHz. The row needs a lower loop offset from the topology rather than larger
-devices. A lower gm/I in M3 and M5 would need a W/L under 1.2, which costs
-stack margin at ss_cold (Design review, the finding that W/L 1.2 costs about
-134 mV of stack).
+devices 121 nA. With the fold mirror and fold sources removed altogether,
+sigma would still be near 248 nA. Reaching 173 nA needs the loop share under
+about 124 nA even then, three times their area, and under 78 nA with the fold
+devices as today, nearly eight times. Node A's pole falls by the same factor,
+taking the bandwidth far under 20 MHz. The row needs a lower loop offset from
+the topology rather than larger devices. A lower gm/I in M3 and M5 would need
+a W/L under 1.2, which costs stack margin at ss_cold (Design review, the
+finding that W/L 1.2 costs about 134 mV of stack).
