@@ -189,6 +189,10 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - blocking
      - The fault is now in the bias block, which stays schematic: the stack-feed copy drawn with 8 fingers for 12. The fitted model's gain rises to 1.44 to 1.61.
      - fault short_stack_copy on row model_gain (0.85 to 1.15, model bench), caught at every corner
+   * - The offset budget put the loop devices near 150 nA of the untrimmed sigma. Over 100 samples at ss_cold the signed untrimmed offset has a sigma of 263 nA extracted and 266 nA on the schematic (3 sigma about the mean: 799 and 833 nA against 520), and paired runs put about 216 nA of it in the loop devices. The 640 nA of the 20-sample row was a low draw.
+     - margin
+     - None by sizing. Fold mirror bottoms doubled, loop devices 1.46 times the area at equal W/L, and fold sources four times the area each left the spread above 970 nA on the schematic, and the loop devices cost the bandwidth row (22.05 MHz on the schematic at ff_hot, under 20 once drawn). The loop offset needs a topology of its own; the row stays open with its record of attempts (doc/attempts, offset_untrimmed_spread).
+     - row offset_untrimmed_spread, listed in signoff/pending; trim bench at ``--samples 100``
    * - ``make typical`` in a fresh clone with an empty HOME printed 25 rows, then stopped with an error: the trim bench exits non-zero on offset_untrimmed_spread, a miss that signoff/pending lists, and the loop stopped at the first bench that missed a row, so every later figure went unprinted.
      - margin
      - ``make typical`` runs every bench, keeps each log in build/typical/, and fails only on a crash, a missing tool or a missed row that is neither a stretch row nor listed in signoff/pending.

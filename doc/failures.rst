@@ -263,3 +263,18 @@ Magic's LU.3 rule failed 51 times, so a second vdd tap row sits under the pfet
 cascodes. The core bench's replicas were first held from xdut.i1, a node that
 does not exist in the top level, and the operating point failed; they hold the
 bench's i1 node.
+
+Untrimmed offset spread judged on 20 samples
+--------------------------------------------
+
+The extracted trim run at ss_cold gave a 3 sigma spread of 640 nA (sigma
+189 nA) over 20 samples. Over 100 samples the extracted and schematic netlists
+both give a sigma of 263 to 266 nA, a spread near 800 nA against 520. Three
+sizing attempts on the schematic at ss_cold each missed (20 samples, where the
+unchanged schematic gives 1098.9 nA): fold mirror bottoms doubled, 1070.6 nA,
+fa pole 129.3 MHz; loop devices 1.46 times the area at equal W/L, 977.9 nA,
+bandwidth 22.05 MHz at ff_hot on the schematic, under 20 MHz once drawn; fold
+sources four times the area, 1062.7 nA, bandwidth 24.44 MHz. The loop devices
+carry about 216 nA of the sigma, so the row stays open with its record of
+attempts (runs: ``signoff sim signoff/tsuga_quad.toml trim --corner ss_cold
+--samples 20|100``, with and without ``--schematic``).
