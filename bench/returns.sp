@@ -21,18 +21,20 @@ Erb held_rb 0 xdut.xinput.rb 0 1
 Eprb held_prb 0 xdut.xinput.prb 0 1
 Epob held_pob 0 xdut.xinput.pob 0 1
 Eb held_b 0 xdut.b 0 1
+Ega held_ga 0 xdut.xinput.ga 0 1
+Egb held_gb 0 xdut.xinput.gb 0 1
 
 * A return
 XMra held_pra held_ra held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMrac held_ra held_vcp held_pra held_vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMoa held_poa held_ra held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMoac held_a held_vcp held_poa held_vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+XMoac held_a held_ga held_poa held_vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 
 * B return
 XMrb held_prb held_rb held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMrbc held_rb held_vcp held_prb held_vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMob held_pob held_rb held_vdd held_vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMobc held_b held_vcp held_pob held_vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+XMobc held_b held_gb held_pob held_vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 
 .control
 set num_threads=1

@@ -53,13 +53,47 @@ XMB8 s8 yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.6 nf=2 ad=1.044 as=1.044 pd
 XMRA pra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMRAC ra vcp pra vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMOA poa ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMOAC a vcp poa vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+XMOAC a ga poa vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 
 * B return
 XMRB prb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XMRBC rb vcp prb vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XMOB pob rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
-XMOBC b vcp pob vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+XMOBC b gb pob vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+
+* output cascode servos
+* Each output cascode's gate is driven so that the output bottom's drain sits
+* at the diode bottom's drain, and both bottoms see one VSD. XMDA, a pfet diode
+* from poa, sets gna one VSG below poa. XMSA, gated by gna from pra, fights its
+* sink on ga, so ga falls when poa rises above pra. Both draw the same sink
+* current, so each bottom carries the same 0.5 uA extra. Both sit in n-wells
+* tied to their sources, since with body effect gna fell to 40 mV at ss, -40 C.
+* W/L 2 at 0.5 uA keeps them in weak inversion, L = 2 for matching.
+XMDA gna gna poa poa sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA ga gna pra pra sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDB gnb gnb pob pob sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB gb gnb prb prb sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* servo sinks
+* ga sits near 90 mV at ss, -40 C, so the sinks run in weak inversion (W/L 4),
+* where they saturate at about 4kT/q; L = 4 keeps the drain effect between gna
+* and ga sinks small.
+XMKDA gna nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMKSA ga nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMKDB gnb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMKSB gb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* servo compensation
+* 200 fF holds each cascode gate above the servo's 2 to 3 MHz unity gain,
+* which gives back most of the bandwidth that a floating gate costs. Each is
+* 12.5 by 8 um to fit over the return cascodes, clear of the lines around them.
+XCA ga vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=8
+XCB gb vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=8
+
+* sink bias
+* A quarter of the replica's XMPB gives 1 uA into a diode twice the sink.
+XMBP nb rcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=2 nf=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XMBN nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * cascode gate
 * A quarter-size replica of the diode-side stack at 4 uA, a quarter of the
@@ -67,8 +101,9 @@ XMOBC b vcp pob vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 
 * cascodes then sit near their VDS(sat) and leave the rest of VSG(XMRA) to the
 * bottoms, which the output side copies. XMPS sits in an n-well of its own, tied
 * to its source, so no body effect enters the shift. The 4 uA leaves through
-* the vcp pin into the bias block.
+* the vcp pin into the bias block. XMPS at W = 9 rather than 12 lowers vcp by
+* 16 mV at ff, 125 C, which keeps 50 mV on XMOA once its drain follows XMRA's.
 XMPB pcp rcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMPC rcp vcp pcp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
-XMPS vcp vcp rcp rcp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
+XMPS vcp vcp rcp rcp sky130_fd_pr__pfet_01v8_lvt w=9 l=1 nf=2 ad=1.305 as=1.305 pd=10.16 ps=10.16
 .ends input_mirrors
