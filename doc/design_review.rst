@@ -155,8 +155,8 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - rows stack_current_min and stack_current_max (0.99 to 1.01, at 1.62 and 1.98 V) and gain_supply (1%), supply bench at every corner
    * - At ff_hot the diode-side return cascodes sat at 34 to 139 mV of VSD against a VDS(sat) of 0.21 to 0.24 V, so the returns copied 1.2 to 1.7% high and put a 103 nA (3.2% FS) y term on out.
      - blocking
-     - The return cascodes are pfet_01v8_lvt 96/1, whose gate comes from a quarter-size replica of the diode-side stack at the mean return current with a level-shift pfet in an n-well of its own. The output side keeps 70 mV of margin or more and the copy holds within 0.3% at tt and ss_cold. At ff_hot it still copies 0.52 to 0.97% high, because the output cascode's drain at node A sits 0.5 to 0.9 V below the diode side's, and that row stays open.
-     - rows return_copy_low, return_copy_high (0.997 to 1.003) and return_margin (50 mV), returns bench over the four input corners at every corner; return_copy_high is listed in signoff/pending
+     - The return cascodes are pfet_01v8_lvt 96/1, whose gate comes from a quarter-size replica of the diode-side stack at the mean return current with a level-shift pfet in an n-well of its own. The output cascode's drain at node A sits 0.5 to 0.9 V below the diode side's, which left the copy 0.52 to 0.97% high at ff_hot, so each output cascode's gate is driven by a servo: a pfet diode from the output bottom's drain against a pfet from the diode bottom's drain, each at 0.5 uA on nfet sinks, holds the two drains equal, compensated by 200 fF to vdd. The copy is 0.9985 to 0.9998 at the three corners and the output side keeps 62 mV of margin or more, extracted; the extracted bandwidth at ff_hot moves from 22.7 to 21.9 MHz and power at tt from 479.8 to 486.7 uW.
+     - rows return_copy_low, return_copy_high (0.997 to 1.003) and return_margin (50 mV), returns bench over the four input corners at every corner; return_servo_phase_margin (60 degrees, Tian's method, 84.1 worst); row feedthrough (0.47% FS worst, ff_hot); DRC and LVS of input_mirrors
    * - At ff_hot, VSD(XMRA) + VSD(XMRAC) = VSG(XMRA) is 0.35 to 0.54 V against a VDS(sat) of 0.19 to 0.33 V for the bottom plus at least 0.08 V for any cascode, so 50 mV of margin on both diode-side devices cannot hold, and a wide diode for vcp would hand the whole sum to the cascode.
      - margin
      - The margin row covers the output-side devices only, whose drains are free, and the copy is held by rows of its own. The diode-side cascode sits at its VDS(sat) by design.

@@ -232,8 +232,27 @@ W = 192 at L = 0.5 1.0074; diode-side cascodes wider than the output side's
 (144/96, 96/80, 96/64) shifted the spread over the four input corners without
 narrowing it below 0.6%, and cost margin or bandwidth; regulated cascodes on
 both sides copied 1.0001 but would need the diode-side gate below vss at
-ss_cold. A regulated output cascode alone is the next attempt, and the row is
-listed in signoff/pending until then.
+ss_cold. A regulated output cascode alone was the sixth attempt, and it holds:
+each output cascode's gate is driven by a small servo that sets the output
+bottom's drain at the diode bottom's, and the copy is 0.9985 to 0.9998 at the
+three corners, extracted (returns bench).
+
+Return servo, first cuts
+------------------------
+
+With the servo pfets' wells on vdd, body effect put their common gate 40 to
+80 mV off at ss_cold and the copy stayed at 1.0071; each well is now tied to its
+source. Sinks at L = 1 held the output bottom's drain 4 to 5 mV above the
+diode's at ss_cold, because the two sinks' drains sit 0.16 V apart, and the copy
+fell to 0.9986; they are L = 4. Matching the bottoms' drains handed the output
+bottom the diode's VSD, and return_margin fell to 49 mV at ff_hot, so the
+replica's level-shift pfet XMPS went from W = 12 to 9. Without a capacitor on
+the servo's output the floating cascode gate cost 1.3 MHz of bandwidth at
+ff_hot; 200 fF to vdd holds it (returns, bandwidth and return_servo benches,
+schematic). In the layout, 10 x 10 um MIM capacitors broke the bottom plate's
+spacing to the metal3 lines beside them, so they are 12.5 x 8 um of the same
+area, and the first LVS found the generator's finger gates unjoined (24 nfets
+against 17) until a metal1 strap joined them.
 
 Summing-node level
 ------------------
