@@ -47,10 +47,10 @@ extracted layouts.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/tsuga_quad.toml` on
-24 December 2026 (build/signoff/tsuga_quad/spec/table.md), which ended in
-SIGNOFF OPEN: every row is met except three, each listed in signoff/pending
-with its figure and cause (feedthrough, return_copy_high and
-offset_untrimmed_spread, marked missed below). Every figure comes from the
+24 December 2026 at commit 3f831ad, after the return cascode servo
+(build/signoff/tsuga_quad/spec/table.md), which ended in SIGNOFF OPEN: every
+row is met except offset_untrimmed_spread, which signoff/pending lists with
+its figure and cause (marked missed below). Every figure comes from the
 whole circuit with input_mirrors, mtl_core and out_mirror simulated from their
 extracted layouts (capacitance only), and bias and trim_dac from their
 schematics with junction areas and estimated wire loads. signoff's own table
@@ -63,39 +63,40 @@ more.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Supply power, full-scale inputs, 1.8 V, 27 C | at most 600 | 479.8 | uW | tt | met |
-| Linearity error, worst residual of the a*xy+b*x+c*y+d fit on a 9x9 grid | at most 4 | 0.84 | % FS | ff_hot | met |
-| Gain at x = y = +-8 uA, relative to xy/(2 I1) | 0.85 to 1.15 | 0.936 | | ff_hot | met |
-| Output offset after trim, code found at 27 C and 1.8 V on each sample | at most 250 | 98.1 | nA | ss_cold sample 16 | met |
-| Bandwidth (-3 dB) from y to the output, x = 8 uA DC | at least 20 | 22.7 | MHz | ff_hot | met |
-| THD, x = 8 uA DC, y 8 uA peak at 1 MHz | at most 2 | 0.46 | % | ff_hot | met |
-| Model DC transfer against the transistors at the same corner | at most 3 | 0.20 | % FS | ff_hot | met |
-| In-phase demodulation average over 1.6 uA scaled by the DC gain | 0.9 to 1.1 | 0.984 | | ff_hot | met |
-| Quadrature demodulation average less the zero-input output | at most 5 | 0.039 | % FS | ff_hot | met |
-| Four-quadrant product of the whole circuit at the typical corner | at most 15 | 0.84 | % | tt | met |
-| Four-quadrant product of the whole circuit at every corner | at most 15 | 9.1 | % | ff_hot | met |
-| Output offset before trim, mid-scale code, largest of 60 | no limit | 457.3 | nA | 60 samples | measured (stretch) |
-| Bandwidth (-3 dB) from y to the output, stretch | at least 50 | 22.7 | MHz | ff_hot | missed (stretch) |
-| Linearity error at the typical corner, stretch | at most 2 | 0.22 | % FS | tt | met (stretch) |
-| Trim current from code 16 down to code 0 | at least 1 | 1.118 | uA | ss_cold sample 2 | met |
-| Trim current from code 16 up to code 31 | at least 1 | 1.045 | uA | ss_cold sample 13 | met |
+| Supply power, full-scale inputs, 1.8 V, 27 C | at most 600 | 486.7 | uW | tt | met |
+| Linearity error, worst residual of the a*xy+b*x+c*y+d fit on a 9x9 grid | at most 4 | 0.70 | % FS | ff_hot | met |
+| Gain at x = y = +-8 uA, relative to xy/(2 I1) | 0.85 to 1.15 | 0.933 | | ff_hot | met |
+| Output offset after trim, code found at 27 C and 1.8 V on each sample | at most 250 | 122.0 | nA | ff_hot sample 8 | met |
+| Bandwidth (-3 dB) from y to the output, x = 8 uA DC | at least 20 | 21.9 | MHz | ff_hot | met |
+| THD, x = 8 uA DC, y 8 uA peak at 1 MHz | at most 2 | 0.45 | % | ff_hot | met |
+| Model DC transfer against the transistors at the same corner | at most 3 | 0.12 | % FS | ss_cold | met |
+| In-phase demodulation average over 1.6 uA scaled by the DC gain | 0.9 to 1.1 | 0.975 | | ff_hot | met |
+| Quadrature demodulation average less the zero-input output | at most 5 | 0.061 | % FS | ff_hot | met |
+| Four-quadrant product of the whole circuit at the typical corner | at most 15 | 0.46 | % | tt | met |
+| Four-quadrant product of the whole circuit at every corner | at most 15 | 7.6 | % | ff_hot | met |
+| Output offset before trim, mid-scale code, largest of 60 | no limit | 664.9 | nA | 60 samples | measured (stretch) |
+| Bandwidth (-3 dB) from y to the output, stretch | at least 50 | 21.9 | MHz | ff_hot | missed (stretch) |
+| Linearity error at the typical corner, stretch | at most 2 | 0.20 | % FS | tt | met (stretch) |
+| Trim current from code 16 down to code 0 | at least 1 | 1.115 | uA | ss_cold sample 11 | met |
+| Trim current from code 16 up to code 31 | at least 1 | 1.049 | uA | ss_cold sample 4 | met |
 | Trim DAC step from code 15 to 16, in LSB | 0.75 to 1.25 | 0.869 | | ss_cold sample 16 | met |
-| Signed offset before trim, 3 sigma about the mean of 20 samples | -520 to 520 | -639.6 | nA | ss_cold | missed, pending |
-| Linear x and y terms of the fit at 8 uA, the larger | at most 1 | 2.08 | % FS | ff_hot | missed, pending |
-| Linearity error over mismatch samples, for A-to-B matching | at most 3 | 2.23 | % FS | ss_cold sample 16 | met |
-| Gain at x = y = +-8 uA over mismatch samples | 0.85 to 1.15 | 0.911 to 1.082 | | ff_hot sample 11 | met |
-| Saturation margin of the node A and B sinks over the four input corners | at least 50 | 85 | mV | ff_hot | met |
+| Signed offset before trim, 3 sigma about the mean of 20 samples | -520 to 520 | -923.0 | nA | ss_cold | missed, pending |
+| Linear x and y terms of the fit at 8 uA, the larger | at most 1 | 0.47 | % FS | ff_hot | met |
+| Linearity error over mismatch samples, for A-to-B matching | at most 3 | 2.73 | % FS | ss_cold sample 7 | met |
+| Gain at x = y = +-8 uA over mismatch samples | 0.85 to 1.15 | 0.904 to 1.059 | | ff_hot sample 1 | met |
+| Saturation margin of the node A and B sinks over the four input corners | at least 50 | 84 | mV | ff_hot | met |
 | Saturation margin of the I1 copy over the loop stack | at least 50 | 64 | mV | ss_cold | met |
 | Saturation margin of the A-side fold mirror over the four input corners | at least 50 | 138 | mV | ff_hot | met |
 | Stack feed current over the current into the i1 pin, 1.62 and 1.98 V | 0.99 to 1.01 | 0.9964 to 1.0010 | | ss_cold, ff_hot | met |
-| Gain change from 1.62 to 1.98 V at the corner's process and temperature | at most 1 | 0.70 | % | ff_hot | met |
+| Gain change from 1.62 to 1.98 V at the corner's process and temperature | at most 1 | 0.47 | % | ff_hot | met |
 | Loop overdrive at the smallest loop current | at least 100 | 115 | mV | ss_cold | met |
 | M5's drain against its node, over the four input corners | at most 15 | 4.7 | mV | tt | met |
 | Phase margin of the drain servos of M5 | at least 60 | 64.5 | degrees | ss_cold | met |
-| Copy ratio of the pfet returns, output over diode current | 0.997 to 1.003 | 0.9997 to 1.0097 | | ss_cold, ff_hot | high end missed at ff_hot, pending |
-| Saturation margin of the output-side return devices | at least 50 | 70 | mV | ss_cold | met |
-| Pole of the fitted model, from y with x = 8 uA DC | at least 20 | 24.4 | MHz | ff_hot | met |
-| Gain of the model fitted to the transistors | 0.85 to 1.15 | 0.931 | | ff_hot | met |
+| Copy ratio of the pfet returns, output over diode current | 0.997 to 1.003 | 0.9985 to 0.9998 | | ff_hot, tt | met |
+| Phase margin of the return cascode servos | at least 60 | 84.1 | degrees | tt | met |
+| Saturation margin of the output-side return devices | at least 50 | 62 | mV | ff_hot | met |
+| Pole of the fitted model, from y with x = 8 uA DC | at least 20 | 23.5 | MHz | ff_hot | met |
+| Gain of the model fitted to the transistors | 0.85 to 1.15 | 0.929 | | ff_hot | met |
 
 The three drawn cells also have configurations of their own, each with zero
 DRC errors (Magic's full rules and the kit's KLayout deck), an LVS match and
@@ -107,7 +108,7 @@ signoff/input_mirrors.toml` on the same day, each ending SIGNOFF PASS:
 |---|---|---|---|---|---|
 | mtl_core | 154.8 x 40.4 um | squarer error F(J) - 2 I1 - J^2/(8 I1) at J = +-16 uA | at most 5% FS | 2.08% FS | ff_hot |
 | out_mirror | 188.5 x 28.5 um | A-side fold mirror gain against side B | 0.99 to 1.01 | 0.9992 | ss_cold |
-| input_mirrors | 79.4 x 39.1 um | A-to-B copy ratio of input xp through both returns | 0.99 to 1.01 | 1.000 | every corner |
+| input_mirrors | 98.8 x 39.1 um | A-to-B copy ratio of input xp through both returns | 0.99 to 1.01 | 1.000 | every corner |
 
 Rows that are not met yet are listed in signoff/pending, which CI prints on
 every run. Two rows of the crossings of the supply, temperature and passive
