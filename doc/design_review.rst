@@ -193,6 +193,10 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - margin
      - None by sizing. Fold mirror bottoms doubled, loop devices 1.46 times the area at equal W/L, and fold sources four times the area each left the spread above 970 nA on the schematic, and the loop devices cost the bandwidth row (22.05 MHz on the schematic at ff_hot, under 20 once drawn). The loop offset needs a topology of its own; the row stays open with its record of attempts (doc/attempts, offset_untrimmed_spread).
      - row offset_untrimmed_spread, listed in signoff/pending; trim bench at ``--samples 100``
+   * - The feedthrough row judges the fit's linear x and y terms without mismatch (0.47% FS worst). Over 20 mismatch samples at ss_cold the larger term is 1.5 to 14.2% FS, 5.8% FS in the median, from the A-to-B mismatch of the loops and mirrors.
+     - margin
+     - None in the circuit yet; the datasheet states the spread beside the nominal figure, and a part that needs less feedthrough needs a calibration of its own.
+     - ``signoff sim signoff/tsuga_quad.toml linearity --corner ss_cold --samples 20`` at commit 3f831ad
    * - ``make typical`` in a fresh clone with an empty HOME printed 25 rows, then stopped with an error: the trim bench exits non-zero on offset_untrimmed_spread, a miss that signoff/pending lists, and the loop stopped at the first bench that missed a row, so every later figure went unprinted.
      - margin
      - ``make typical`` runs every bench, keeps each log in build/typical/, and fails only on a crash, a missing tool or a missed row that is neither a stretch row nor listed in signoff/pending.

@@ -135,30 +135,30 @@ Runs:
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Supply power | 1.8 V, 27 C, x = y = 8 uA, bench currents included | | 479.8 | | uW | S, T, tt only |
+| Supply power | 1.8 V, 27 C, x = y = 8 uA, bench currents included | | 486.7 | | uW | S, T, tt only |
 | Supply current of the part | x = y = 0, bench currents excluded | 198.3 | 204.3 | 208.7 | uA | S, T (model bench) |
-| Gain against x y / (2 I1) | x = y = ±8 uA | 0.936 | 1.000 | 1.028 | | S, T |
-| Gain over mismatch | x = y = ±8 uA, 20 samples a corner | 0.911 | | 1.082 | | S, T |
-| Gain change with the supply | 1.62 to 1.98 V at the corner's process and temperature | | 0.49 | 0.70 | % | S, T |
+| Gain against x y / (2 I1) | x = y = ±8 uA | 0.933 | 1.000 | 1.028 | | S, T |
+| Gain over mismatch | x = y = ±8 uA, 20 samples a corner | 0.904 | | 1.059 | | S, T |
+| Gain change with the supply | 1.62 to 1.98 V at the corner's process and temperature | | 0.44 | 0.47 | % | S, T |
 | Stack feed over the i1 pin current | 1.62 and 1.98 V | 0.9964 | | 1.0010 | | S, T |
-| Linearity error | worst residual of a x y + b x + c y + d, 9 x 9 grid | | 0.22 | 0.84 | % FS | S, T |
-| Linear x and y terms of the fit | at 8 uA, the larger | | 0.59 | 2.08 | % FS | S, T |
-| Linearity error over mismatch | 20 samples a corner | | | 2.23 | % FS | S, T |
+| Linearity error | worst residual of a x y + b x + c y + d, 9 x 9 grid | | 0.20 | 0.70 | % FS | S, T |
+| Linear x and y terms of the fit | at 8 uA, the larger | | 0.27 | 0.47 | % FS | S, T |
+| Linearity error over mismatch | 20 samples a corner | | | 2.73 | % FS | S, T |
 | Linearity error, fine grid | 33 x 33 grid | 0.08 | 0.26 | 0.93 | % FS | R, M |
-| Bandwidth (-3 dB) from y | x = 8 uA DC | 22.7 | 27.4 | 30.4 | MHz | S, T |
-| Model pole Fp | fitted to the AC response from y | 24.4 | 29.3 | 32.0 | MHz | S, M |
-| THD | x = 8 uA DC, y = 8 uA peak at 1 MHz | 0.33 | 0.33 | 0.46 | % | S, T |
-| Four-quadrant product error | supply ramp, then the four quadrants in 1 us steps | | 0.84 | 9.1 | % | S, T |
-| Demodulation, in phase | x, y 8 uA peak at 1 MHz, average over 1.6 uA times the gain | 0.984 | 0.995 | 1.001 | | S, T |
-| Demodulation, quadrature | 90 degrees, average less the zero-input output | | 0.035 | 0.039 | % FS | S, T |
-| Output offset, code 16 | 20 samples a corner | | | 457.3 | nA | S, T |
-| Output offset, code 16, signed spread | 3 sigma about the mean of 20 samples | | | 639.6 | nA | S, T |
-| Output offset after trim | code found at 27 C and 1.8 V, 20 samples a corner | | | 98.1 | nA | S, T |
-| Trim range below code 16 | code 0 against code 16 | 1.118 | | 1.204 | uA | S, T |
-| Trim range above code 16 | code 31 against code 16 | 1.045 | | 1.129 | uA | S, T |
+| Bandwidth (-3 dB) from y | x = 8 uA DC | 21.9 | 26.9 | 30.1 | MHz | S, T |
+| Model pole Fp | fitted to the AC response from y | 23.5 | 28.6 | 31.6 | MHz | S, M |
+| THD | x = 8 uA DC, y = 8 uA peak at 1 MHz | 0.33 | 0.33 | 0.45 | % | S, T |
+| Four-quadrant product error | supply ramp, then the four quadrants in 1 us steps | | 0.46 | 7.6 | % | S, T |
+| Demodulation, in phase | x, y 8 uA peak at 1 MHz, average over 1.6 uA times the gain | 0.975 | 0.992 | 0.999 | | S, T |
+| Demodulation, quadrature | 90 degrees, average less the zero-input output | | 0.043 | 0.061 | % FS | S, T |
+| Output offset, code 16 | 20 samples a corner | | | 664.9 | nA | S, T |
+| Output offset, code 16, signed spread | 3 sigma about the mean of 20 samples | | | 923.0 | nA | S, T |
+| Output offset after trim | code found at 27 C and 1.8 V, 20 samples a corner | | | 122.0 | nA | S, T |
+| Trim range below code 16 | code 0 against code 16 | 1.115 | | 1.204 | uA | S, T |
+| Trim range above code 16 | code 31 against code 16 | 1.049 | | 1.126 | uA | S, T |
 | Trim step, code 15 to 16 | in LSB, 20 samples a corner | 0.869 | | 1.115 | LSB | S, T |
 | Trim LSB | (code 31 - code 0) / 31 | 71.5 | 72.7 | 73.9 | nA | S, T (model bench) |
-| Model DC error | worst model against transistors, 9 x 9 grid | | 0.090 | 0.20 | % FS | S, M and T |
+| Model DC error | worst model against transistors, 9 x 9 grid | | 0.065 | 0.12 | % FS | S, M and T |
 | Output compliance, low edge | gain within 1% of its value at vdd/2 | | 0.31 | 0.37 | V | C, T |
 | Output compliance, high edge | gain within 1% of its value at vdd/2 | 1.44 | 1.60 | | V | C, T |
 | Output resistance | out at vdd/2 | 12.1 | 19.4 | 19.4 | MOhm | C, T |
@@ -174,10 +174,16 @@ Runs:
 
 The bandwidth is set mainly by the pfet return mirrors and the summing nodes,
 and it is lowest at ff_hot. The output offset is a magnitude, and the worst
-untrimmed part of 60 is 457.3 nA, so every part needs the trim. The linear x
-and y terms are the input-referred feedthrough that the fit removes. At ff_hot
-the pfet returns still copy up to 0.97% high, which leaves a y term of 2.08% FS,
-above the 1% FS that the design aims at.
+untrimmed part of 60 is 664.9 nA, so every part needs the trim. Over 100
+samples at ss_cold the signed untrimmed offset has a sigma near 263 nA, so
+about 1 part in 300 lies beyond the trim range of about ±1.05 uA; the row that
+asks for 6 sigma inside it is not met (doc/attempts, offset_untrimmed_spread).
+The linear x and y terms are the input-referred feedthrough that the fit
+removes, given without mismatch. Mismatch raises them: over 20 samples at
+ss_cold the larger term is 1.5 to 14.2% FS, 5.8% FS in the median (`signoff sim
+signoff/tsuga_quad.toml linearity --corner ss_cold --samples 20`, 24 December
+2026, at commit 3f831ad), and the trim removes only the offset, so a system
+that needs less feedthrough must calibrate it.
 
 Supply rejection is measured with the bench's 1 MOhm input shunts compensated
 and the load's far end held still, so it is the part's own. The loop stack is
@@ -231,9 +237,9 @@ load in place. Then the code is held at every supply and temperature.
 
 The trim bench does exactly this on each mismatch sample (measure/trim.py) and
 then moves the same sample, with the code held, to the corner's temperature and
-supply. Over 20 samples at each corner, the trimmed offset is at most 36.3 nA
-at tt, 98.1 nA at ss_cold and 79.6 nA at ff_hot (run S), against 405.8,
-457.3 and 363.8 nA at code 16. The trim range is 1.04 uA or more on each
+supply. Over 20 samples at each corner, the trimmed offset is at most 35.3 nA
+at tt, 108.7 nA at ss_cold and 122.0 nA at ff_hot (run S), against 561.8,
+664.9 and 475.2 nA at code 16. The trim range is 1.04 uA or more on each
 side of code 16, and one LSB is about 72 nA.
 
 ## Behavioural model
@@ -316,7 +322,7 @@ rules and the kit's KLayout deck, and match their schematics in netgen.
 
 | Cell | Size | Arrangement |
 |---|---|---|
-| input_mirrors | 79.4 x 39.1 um | each input's diode and its A and B copies as finger pairs A B, D D, B A with end dummies; pfet returns as pairs A B B A A B B A with end dummies; ra, a, b, rb on four mirrored tracks |
+| input_mirrors | 98.8 x 39.1 um | each input's diode and its A and B copies as finger pairs A B, D D, B A with end dummies; pfet returns as pairs A B B A A B B A with end dummies; ra, a, b, rb on four mirrored tracks |
 | mtl_core | 154.8 x 40.4 um | the vss-row devices M4A M5B M2 M5A M4B mirrored in common centroid with end dummies; M3A, M1 and M3B each split into two one-finger pockets over deep n-well, cross-coupled on two rows about the vss row (M3A M1 M3B above, M3B M1 M3A below); M6A and M6B with their drain servos at the sides |
 | out_mirror | 188.5 x 28.5 um | fold sources interdigitated in finger pairs (A BB AA BB ... AA B) with island dummies at both ends, common-gate devices beside them, A-side fold mirror bottoms interdigitated A O O A with island dummies |
 
