@@ -128,9 +128,9 @@ Runs:
 
 | Run | Command | Date |
 |---|---|---|
-| S | `signoff run signoff/tsuga_quad.toml` | 24 December 2026 |
-| C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026 |
-| L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror and summing-node repairs, not run again since |
+| S | `signoff run signoff/tsuga_quad.toml` | 24 December 2026, at commit 3f831ad |
+| C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026, at commit 3f831ad |
+| L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror, summing-node and return-servo repairs, not run again since |
 | R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026, on the design before those repairs, not run again since |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -166,8 +166,8 @@ Runs:
 | i1 pin voltage | I1 = 10 uA | 0.90 | 0.94 | 0.98 | V | C, T |
 | Supply rejection, x = y = 0 | output current per volt on vdd, 1 kHz | | 0.0014 | 0.0023 | uA/V | C, T |
 | Supply rejection, x = y = 0 | 1 MHz | | 0.048 | 0.063 | uA/V | C, T |
-| Supply rejection, x = y = 8 uA | 1 kHz | | 0.047 | 0.093 | uA/V | C, T |
-| Supply rejection, x = y = 8 uA | 1 MHz | | 0.11 | 2.77 | uA/V | C, T |
+| Supply rejection, x = y = 8 uA | 1 kHz | | 0.038 | 0.114 | uA/V | C, T |
+| Supply rejection, x = y = 8 uA | 1 MHz | | 0.099 | 3.17 | uA/V | C, T |
 | Output noise density | x = 8 uA, y = 0, at 1 kHz | 45.1 | 49.5 | 52.6 | pA/√Hz | C, T, ngspice .noise |
 | Output noise density | at 1 MHz | 5.4 | 5.7 | 6.0 | pA/√Hz | C, T, ngspice .noise |
 | Output noise, 1 kHz to 1 MHz | integrated | 7.2 | 7.2 | 7.3 | nA rms | C, T, ngspice .noise |
@@ -188,9 +188,9 @@ that needs less feedthrough must calibrate it.
 Supply rejection is measured with the bench's 1 MOhm input shunts compensated
 and the load's far end held still, so it is the part's own. The loop stack is
 fed by a cascoded copy of I1 and the summing nodes sit at a level referred to
-vss, so at full-scale inputs the rejection at 1 kHz is 0.093 uA/V worst
-(ss_cold), and the gain moves at most 0.70% from 1.62 to 1.98 V. At 1 MHz and
-ss_cold it is 2.77 uA/V, because the stack reference's loop no longer follows
+vss, so at full-scale inputs the rejection at 1 kHz is 0.114 uA/V worst
+(ss_cold), and the gain moves at most 0.47% from 1.62 to 1.98 V. At 1 MHz and
+ss_cold it is 3.17 uA/V, because the stack reference's loop no longer follows
 the ripple there. If your supply carries ripple near 1 MHz at low temperature,
 filter it. The noise figures are ngspice estimates from .noise, and they
 include the 10 kOhm load's own thermal noise (1.3 to 1.6 pA/√Hz), which is
