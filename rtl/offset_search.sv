@@ -82,9 +82,9 @@ module offset_search (
         if (bit_index == 3'd0) begin
           state_next = FINISHED;
         end else begin
-          bit_index_next               = bit_index - 3'd1;
-          sar_next[bit_index - 3'd1]   = 1'b1;
-          state_next                   = RESET_STEP;
+          bit_index_next             = bit_index - 3'd1;
+          sar_next[bit_index - 3'd1] = 1'b1;
+          state_next                 = RESET_STEP;
         end
       end
 
