@@ -4,7 +4,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CONFIG := signoff/tsuga_quad.toml
-BENCHES := power linearity bandwidth thd demod function core servo supply fold returns trim_dac model
+BENCHES := power linearity bandwidth thd demod function core servo return_servo supply fold returns trim_dac model \
+	logic logic_reset flow
 RUNS := doc/runs
 RECORDS := surface spectrum demodulation
 

@@ -205,3 +205,49 @@ The drawn design was then read netlist by netlist and layout script by layout sc
      - minor
      - The results say what the named run ended in and list the pending rows with their figures.
      - the README's results read against the last sign-off run's table
+
+Review of the start-up search
+-----------------------------
+
+The plan's review of the start-up offset search (findings 24 and 25 and the
+lesser points on the mode changes) is covered as follows. The logic bench
+runs the search on 323 offsets (both trim-range ends and 0.3 LSB about them,
+eight beyond the range, eight within half an LSB of each of the 31 code
+boundaries, 60 at random) at 0.5, 1 and 2 MHz around a behavioural model of the
+analog side whose DAC sign comes from the trim_dac bench and whose comparator
+sign comes from the comparator's netlist. Each planted change below was made
+to a copy of the logic or its bench and counted, then undone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Finding 24: a half LSB added rather than sunk leaves the search one code low.
+     - blocking
+     - offset_sense sinks the half LSB from si (a DAC unit at twice its L into a 1:1 nfet mirror), and the logic bench's model sinks it too. Planted in the model, a half LSB added gives 208 failed searches, and none gives 60.
+     - row logic_failures (0 of 323); row offset_searched on the whole circuit
+   * - Finding 25: a search that starts before the bias is up holds a wrong code with done high.
+     - blocking
+     - bias_ok from offset_sense, synchronised in two flip-flops; sixteen settle cycles at code 16; a bias lost before done restarts the search. Planted: no wait for bias, 244 failures; four settle cycles, 333.
+     - row logic_failures, with bias absent, late and lost cases; row search_done_without_i1 and row search_cycles on the whole circuit from a supply ramp
+   * - cal = 0 must force the analog controls to their normal states without a clock, and cal rising without a reset must start nothing.
+     - margin
+     - The controls and done are gated by cal combinationally; cal is read once, when its synchroniser is full after reset. Planted: done not forced by cal, 21 failures; zero not gated, 1.
+     - row logic_failures
+   * - A reset during a search must abort it and hold done low, and no output may be unknown after reset.
+     - margin
+     - Every register has the asynchronous reset. Planted: no reset on the code register, 83 X samples; on the state, 140; on done, 3.
+     - row reset_x_outputs (0 of 286 samples)
+   * - The logic must close in the kit's stock flow at both Liberty corners.
+     - margin
+     - CORNERS = slow fast, 5% derate in the SDC, a 50 ns clock, a 0.1 ns hold margin. 213 cells; the worst path is the strobe, launched at the falling edge.
+     - rows route_violations, drc_violations and the four slack rows (flow bench)
+   * - A logic fault must be caught.
+     - margin
+     - The planted patch inverts the kept bit (329 failed searches).
+     - fault inverted_kept_bit on row logic_failures
+

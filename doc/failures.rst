@@ -297,3 +297,19 @@ sources four times the area, 1062.7 nA, bandwidth 24.44 MHz. The loop devices
 carry about 216 nA of the sigma, so the row stays open with its record of
 attempts (runs: ``signoff sim signoff/tsuga_quad.toml trim --corner ss_cold
 --samples 20|100``, with and without ``--schematic``).
+
+Offset search logic, first cuts
+-------------------------------
+
+Icarus does not take ``inside`` expressions and ignores ``unique case`` with a
+warning, so the state sets are plain comparisons and the case is plain. Arrays
+of reals built from a literal in an automatic task made vvp crash at start;
+the logic bench's arrays are fixed in size. The first reset test ran the static
+mode and then the search on one instance, so a missing reset on the code
+register went unseen: the static run had already defined it. Two instances
+from power-up, one a mode, catch it (83 X samples with that reset removed). The
+first logic bench passed a design that settled 4 cycles, because its model of
+the DAC had already settled; it now fails any search with fewer than sixteen
+settle cycles before the first integration. The kit's KLayout deck runs four
+threads, so the flow runs a copy of it set to one under build/flow.
+
