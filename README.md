@@ -110,6 +110,21 @@ signoff/input_mirrors.toml` on the same day, each ending SIGNOFF PASS:
 | out_mirror | 188.5 x 28.5 um | A-side fold mirror gain against side B | 0.99 to 1.01 | 0.9992 | ss_cold |
 | input_mirrors | 98.8 x 39.1 um | A-to-B copy ratio of input xp through both returns | 0.99 to 1.01 | 1.000 | every corner |
 
+The start-up search's logic (rtl/offset_search.sv) has rows of its own at one
+corner, from `signoff sim signoff/tsuga_quad.toml logic logic_reset flow
+--corner tt` on 24 December 2026 at commit b5c0344 (the logic's own bench in
+Icarus around a behavioural model of the analog side, its reset test, and the
+kit's stock OpenROAD flow on sky130hd):
+
+| Row | Limit | Figure | Unit |
+|---|---|---|---|
+| Searches more than half an LSB from the best code, or done raised wrongly, of 323 | at most 0 | 0 | |
+| Output samples with X or Z after reset | at most 0 | 0 | |
+| Clock cycles from rst_n rising to done, bias up from the start | at most 48 | 35 | |
+| Route and DRC violations of the routed logic | at most 0 | 0 and 0 | |
+| Setup and hold slack, ss, -40 C, 1.60 V Liberty, 5% derate, 50 ns clock | at least 0 | 12.08 and 1.40 | ns |
+| Setup and hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | at least 0 | 13.74 and 0.11 | ns |
+
 Rows that are not met yet are listed in signoff/pending, which CI prints on
 every run. Two rows of the crossings of the supply, temperature and passive
 ranges, recorded by `make crossings` in doc/runs/crossings.txt, are listed
