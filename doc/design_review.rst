@@ -164,7 +164,7 @@ The drawn design was then read netlist by netlist and layout script by layout sc
    * - With the returns repaired, the gain at ss_cold moved 1.13% from 1.62 to 1.98 V. The summing nodes followed vdd, because the common-gate bias hung a fixed drop below vdd, so M3's drain rose 0.354 V with the supply and its drain conductance took about 1.0% off the gain; the stack feed took 0.31% more. The old returns' supply-dependent copy error had hidden part of it.
      - blocking
      - The common-gate replica hangs from a level referred to vss: a tap at 0.53 of a poly divider across the VGS of a weak-inversion follower on a second copy of the loop stack, so the resistor corner drops out and the level stays within 35 mV of 1.2 V over the corners. da now moves 11 mV over the supply, and the uncascoded fold sources take the step (about +0.4% of gain). Power at tt rises from 438 to 480 uW.
-     - row gain_supply, 0.29 to 0.70% at the three corners; ``make crossings`` (1.37% at the ss, 125 C crossing, listed in signoff/pending)
+     - row gain_supply, 0.29 to 0.70% at the three corners; ``make crossings`` (1.29% at the ss, 125 C crossing, listed in signoff/pending)
    * - input_mirrors was not drawn, and its nodes carry most of the bandwidth and the A-to-B matching.
      - margin
      - layout/input_mirrors.tcl draws it: each input's diode and its two copies as source-sharing finger pairs A B, D D, B A with end dummies, so the three centroids coincide; the pfet returns as eight pairs A B B A A B B A, diode and output alike; ra, a, b and rb on four mirrored metal3 tracks 1.1 um apart. The drawn cell adds about 34 fF on ra and rb and 28 fF on a and b. With all three signal cells extracted the bandwidth is 22.7 MHz at ff_hot.

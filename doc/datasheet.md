@@ -411,7 +411,7 @@ within 0.87 to 1.12 LSB over 60 samples.
   worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). At the crossings the
   whole circuit misses only what it misses at the corners (feedthrough and the
   return copy at the fast, hot end), and the gain's supply change at ss and
-  125 C (1.37% against 1%).
+  125 C (1.29% against 1%).
 - The model is compared with the transistors on the DC grid at each corner,
   and at one point of each long record. Its transient behaviour is checked
   only at those points.
