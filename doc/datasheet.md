@@ -409,9 +409,8 @@ within 0.87 to 1.12 LSB over 60 samples.
 - The mtl_core squarer row of the cell's own configuration (at most 5% FS)
   misses at four crossings of the supply and temperature ranges (8.09% FS
   worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). At the crossings the
-  whole circuit misses only what it misses at the corners (feedthrough and the
-  return copy at the fast, hot end), and the gain's supply change at ss and
-  125 C (1.29% against 1%).
+  whole circuit's shortest benches meet their rows but for the gain's supply
+  change at ss and 125 C (1.29% against 1%).
 - The model is compared with the transistors on the DC grid at each corner,
   and at one point of each long record. Its transient behaviour is checked
   only at those points.
