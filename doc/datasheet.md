@@ -356,7 +356,10 @@ pfet returns use eight source-sharing pairs in the order A B B A A B B A, each
 pair holding one diode and one output finger, so the diode and output of both
 returns share one centroid, with a vdd dummy at each end of the row. The nets
 ra, a, b and rb run on four metal3 tracks of equal length, 1.1 um apart, in a
-mirrored order.
+mirrored order. Each return's output cascode has its gate driven by a small
+servo that holds the output bottom's drain at the diode bottom's; the two
+servos sit in one column beside the returns, A and B mirrored, and their
+200 fF compensation capacitors lie over the cascodes.
 
 ![input_mirrors](plots/input_mirrors_layout.png)
 
@@ -401,8 +404,9 @@ within 0.87 to 1.12 LSB over 60 samples.
   with junction areas and estimated wire loads, so their wiring is an
   estimate.
 - The law range (run L) and the long records on the model (run R) were made
-  before the stack feed, return, drain servo, fold mirror and summing-node
-  repairs and before input_mirrors was drawn, and were not run again.
+  before the stack feed, return, drain servo, fold mirror, summing-node and
+  return-servo repairs and before input_mirrors was drawn, and were not run
+  again.
 - The extraction is capacitance only, with no wire resistance or inductance.
 - Mismatch is run as 20 fixed-seed samples at each corner, which shows the
   spread but not a yield.
