@@ -1,0 +1,24 @@
+* tsuga-quad bench harness with the search blocks
+
+* device with the search blocks
+Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 zero sense int_rst half strobe cmp bias_ok tsuga_quad_cal
+
+* bench currents
+.include sources.spice
+
+* controls in their states after a search
+* The reference stays on with int_rst high, so si is held near the out pin's
+* level; the code is 16 unless a bench alters it.
+Vzero zero 0 0
+Vsense sense 0 0
+Vint int_rst 0 {vdd}
+Vhalf half 0 0
+Vstrobe strobe 0 0
+Vcode4 code4 0 {vdd}
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 0
+
+* next-stage load
+.include load.spice
