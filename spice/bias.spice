@@ -1,6 +1,6 @@
 * tsuga-quad bias
 
-.subckt bias vdd vss i1 vsl vcp vbf vbcg idac vcn vck
+.subckt bias vdd vss i1 vsl vcp vbf vbcg idac vcn vck vbs
 
 * i1 diode
 * Ten 0.84/8 units at 1 uA each: the unit of every nfet copy below. The pin

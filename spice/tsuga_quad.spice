@@ -1,8 +1,9 @@
 * tsuga-quad top level
 
-.subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0
-* The i1 pin is also the cascode gate of the input mirrors.
-Xbias vdd vss i1 vsl vcp vbf vbcg idac vcn vck bias
+.subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 idac vbs
+* The i1 pin is also the cascode gate of the input mirrors. idac and vbs are
+* brought out for the start-up search blocks only.
+Xbias vdd vss i1 vsl vcp vbf vbcg idac vcn vck vbs bias
 Xinput vdd vss xp xn yp yn a b i1 vcp input_mirrors
 Xcore vdd vss vsl a b da db vbf mtl_core
 Xout vdd vss da db out vbf vbcg vck out_mirror
