@@ -1,7 +1,9 @@
 * tsuga-quad bench harness with the search blocks
 
 * device with the search blocks
-Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 zero sense int_rst half strobe cmp bias_ok tsuga_quad_cal
+* The load below already has a node named half, so the half-LSB control is
+* half_sink here.
+Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 zero sense int_rst half_sink strobe cmp bias_ok tsuga_quad_cal
 
 * bench currents
 .include sources.spice
@@ -12,7 +14,7 @@ Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 zero sense int_rst h
 Vzero zero 0 0
 Vsense sense 0 0
 Vint int_rst 0 {vdd}
-Vhalf half 0 0
+Vhalf half_sink 0 0
 Vstrobe strobe 0 0
 Vcode4 code4 0 {vdd}
 Vcode3 code3 0 0

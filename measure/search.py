@@ -15,9 +15,12 @@ def rising_edges(time, signal, level):
     return time[crossings] + fraction * (time[crossings + 1] - time[crossings])
 
 
-def first_rise(time, signal, level):
-    """Return the first time the signal rises through level, or None if it never does."""
+def first_rise(time, signal, level, after=None):
+    """Return the first time the signal rises through level, after a given time if one
+    is given, or None if it never does."""
     edges = rising_edges(time, signal, level)
+    if after is not None:
+        edges = edges[edges > after]
     return float(edges[0]) if len(edges) else None
 
 

@@ -19,7 +19,8 @@ READ_DELAY = 3e-6
 READ_LENGTH = 2e-6
 CODE_PINS = ("code4", "code3", "code2", "code1", "code0")
 LOGIC_INPUTS = ("clk", "rst_n", "cal", "bias_ok", "cmp", "pin4", "pin3", "pin2", "pin1", "pin0")
-LOGIC_OUTPUTS = (*CODE_PINS, "done", "zero", "sense", "int_rst", "half", "strobe")
+# The bench load already has a node named half, so the half-LSB control is half_sink here
+LOGIC_OUTPUTS = (*CODE_PINS, "done", "zero", "sense", "int_rst", "half_sink", "strobe")
 RTL = ("rtl/offset_search_cosim.sv", "rtl/offset_search.sv")
 
 
@@ -55,7 +56,7 @@ def deck(header, netlist, program, vdd, clock_hz):
             f".include {ROOT / 'spice' / 'tsuga_quad.spice'}",
             f".include {ROOT / 'spice' / 'tsuga_quad_cal.spice'}",
             "Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 "
-            "zero sense int_rst half strobe cmp bias_ok tsuga_quad_cal",
+            "zero sense int_rst half_sink strobe cmp bias_ok tsuga_quad_cal",
             f".include {ROOT / 'bench' / 'sources.spice'}",
             f".include {ROOT / 'bench' / 'load.spice'}",
             # Ramp the supply, and the reset with it, before the bias has settled
@@ -98,22 +99,28 @@ def run(environment, clock_hz, without_i1):
     probes = ["v(clk)", "v(rst_n)", "v(done)", "v(bias_ok)", "i(vmeas)",
               *(f"v({pin})" for pin in CODE_PINS)]
     session.command("save " + " ".join(probes))
-    session.command(f"tran 2n {stop:.9g} 0 5n")
+    # Start from every node at 0 V, as the part does at power-up; the operating
+    # point at vdd = 0 that tran would otherwise solve fails at ss and -40 C
+    session.command(f"tran 2n {stop:.9g} 0 5n uic")
 
     # Read the waveforms
     time = session.vector("time")
     clock, reset = session.vector("v(clk)"), session.vector("v(rst_n)")
     done, bias_ok = session.vector("v(done)"), session.vector("v(bias_ok)")
     level = vdd / 2
+    # The logic's outputs are unknown until its first evaluation, so read done
+    # and bias_ok from rst_n rising on
     reset_time = first_rise(time, reset, level)
-    done_time = first_rise(time, done, level)
-    bias_time = first_rise(time, bias_ok, level)
     if reset_time is None:
         raise RuntimeError("rst_n never rose")
+    done_time = first_rise(time, done, level, after=reset_time)
+    bias_time = first_rise(time, bias_ok, level, after=reset_time)
 
+    # Without I1, any high level of done or bias_ok after rst_n rises counts
     if without_i1:
-        print(f"done_without_i1 = {0 if done_time is None else 1}")
-        print(f"bias_ok_without_i1 = {0 if bias_time is None else 1}")
+        later = time > reset_time
+        print(f"done_without_i1 = {int(done[later].max() > level)}")
+        print(f"bias_ok_without_i1 = {int(bias_ok[later].max() > level)}")
         return
 
     # Cycles from reset to done; a search that never ends counts past the run
@@ -126,6 +133,7 @@ def run(environment, clock_hz, without_i1):
     offset = window_average(time, session.vector("i(vmeas)"), start, stop)
     code = code_at([session.vector(f"v({pin})")[-1] for pin in CODE_PINS], level)
 
+    print(f"clock_mhz = {clock_hz / 1e6:g}")
     print(f"search_done = {0 if done_time is None else 1}")
     print(f"search_cycles = {cycles}")
     if bias_time is not None:

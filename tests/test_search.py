@@ -32,6 +32,12 @@ def test_first_rise_interpolates():
     assert first_rise(time, signal, 0.45) == pytest.approx(1.25e-6)
 
 
+def test_first_rise_after_skips_earlier_edges():
+    time, clock = square(500e-9, 3e-6)
+    assert first_rise(time, clock, 0.9, after=1e-6) == pytest.approx(1.25e-6, abs=2e-9)
+    assert first_rise(time, clock, 0.9, after=3e-6) is None
+
+
 def test_cycles_between_counts_edges_after_start_up_to_stop():
     time, clock = square(500e-9, 20e-6)
     # Edges at 0.25, 0.75, ... us: after 1 us and up to 3.25 us are 1.25 ... 3.25
