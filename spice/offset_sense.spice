@@ -60,14 +60,12 @@ XMhalf_switch si half_on half_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=
 
 * bias detector
 * Copies of the stack feed and of the DAC reference in series pull bias_node
-* up against a weak sink of four long nfets with their gates at vdd, about
-* 0.7 uA at tt. Without either current the sink holds it low.
+* up against a 1.1 MOhm res_high_po, which holds it low without either
+* current. A long nfet as the weak sink stopped the operating point from
+* converging at ss and -40 C.
 XMsense_stack sense_mid vbs vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45 $ 2 uA, a fifth of the stack feed
 XMsense_dac bias_node idac sense_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64 LSB at full VSG, short for a light load on idac
-XMweak0 bias_node vdd weak0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMweak1 weak0 vdd weak1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMweak2 weak1 vdd weak2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMweak3 weak2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRweak bias_node vss vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ trips near 0.8 uA, 40 % of the copies' current
 XMok_p1 bias_low bias_node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMok_n1 bias_low bias_node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMok_p2 bias_ok bias_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -89,8 +87,5 @@ Cwhalf_diode half_diode vss 3f
 Cwhalf_drain half_drain vss 2f
 Cwsense_mid sense_mid vss 2f
 Cwbias_node bias_node vss 3f
-Cwweak0 weak0 vss 1f
-Cwweak1 weak1 vss 1f
-Cwweak2 weak2 vss 1f
 Cwbias_low bias_low vss 2f
 .ends offset_sense
