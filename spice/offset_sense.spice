@@ -21,11 +21,12 @@ XMhp2 half_on half_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 XMhn2 half_on half_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input zero switches
-* nfet_01v8_lvt at W/L = 20 gives well under 1 kOhm against the input diodes'
-* 9 to 11 kOhm. nfet_01v8 and pfet_01v8 switches do not conduct at the pins'
-* 0.73 to 0.80 V on 1.62 V at ss and -40 C.
-XMzx xp zero_on xn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
-XMzy yp zero_on yn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.6525 as=0.6525 pd=5.37 ps=5.37
+* nfet_01v8_lvt, since nfet_01v8 and pfet_01v8 switches do not conduct at the
+* pins' 0.73 to 0.80 V on 1.62 V at ss and -40 C. W/L = 20 measured 3 kOhm
+* there, which left 1.4 uA of x inside at x = 8 uA and a residual product near
+* 110 nA, so W/L is 67.
+XMzx xp zero_on xn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.812 as=1.812 pd=13.95 ps=13.95
+XMzy yp zero_on yn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.812 as=1.812 pd=13.95 ps=13.95
 
 * output steering
 * Transmission gates of low-threshold devices, so one of the pair conducts
