@@ -3,8 +3,9 @@
 
 * multiplier with its search blocks, as in the calibrated top level
 Xdut vdd 0 i1 xp xn yp yn core_out code4 code3 code2 code1 code0 dac_ref stack_gate tsuga_quad
-Xsense vdd 0 xp xn yp yn core_out out si ref dac_ref stack_gate zero sense int_rst half bias_ok offset_sense
-Xcomparator vdd 0 ref si strobe cmp comparator
+* The search blocks draw from their own supply source, for their power.
+Xsense vdd_sense 0 xp xn yp yn core_out out si ref dac_ref stack_gate zero sense int_rst half bias_ok offset_sense
+Xcomparator vdd_sense 0 ref si strobe cmp comparator
 Cwcore_out core_out 0 10f
 Cwdac_ref dac_ref 0 10f
 Cwstack_gate stack_gate 0 10f
@@ -13,6 +14,7 @@ Cwstack_gate stack_gate 0 10f
 Xplain vdd 0 i1_plain xp_plain xn_plain yp_plain yn_plain out_plain code4 code3 code2 code1 code0 dac_plain stack_plain tsuga_quad
 
 Vdd vdd 0 {vdd}
+Vdd_sense vdd_sense 0 {vdd}
 
 * bench currents
 * As in the other benches, each source scales with the supply up to 1.5 V.
@@ -53,7 +55,9 @@ Vzero zero 0 0
 Vsense sense 0 0
 Vint_rst int_rst 0 {vdd}
 Vhalf half 0 0
-Vstrobe strobe 0 0
+* One strobe in the start-up transient settles the comparator's latch, which
+* an operating point leaves metastable.
+Vstrobe strobe 0 dc 0 pwl(0 0 100n 0 100.5n {vdd} 300n {vdd} 300.5n 0)
 
 * si probe
 * Rhold leaves si open until the half-LSB sink is measured, when it drops to
@@ -144,6 +148,10 @@ let threshold = $supply/2
 meas tran bias_ok_rise when v(bias_ok) = $&threshold rise = 1
 let bias_ok_delay_us = (bias_ok_rise - 1u)*1e6
 
+* Read the search blocks' idle power after start-up
+meas tran sense_current avg i(vdd_sense) from = 35u to = 40u
+let sense_power_uw = -sense_current*$supply*1e6
+
 * Report
 let half_lsb_ratio = $half_lsb_na/$dac_lsb_na
 let bias_ok_present = 0.5
@@ -167,6 +175,7 @@ echo "zero_residual_na = $zero_residual_na"
 echo "off_leakage_na = $off_leakage_na"
 echo "fullscale_difference_na = $fullscale_difference_na"
 echo "ref_v = $ref_v"
+echo "sense_power_uw = $&sense_power_uw"
 echo "bias_ok_present = $&bias_ok_present"
 echo "bias_ok_absent = $&bias_ok_absent"
 echo "bias_ok_delay_us = $&bias_ok_delay_us"
