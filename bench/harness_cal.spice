@@ -15,7 +15,9 @@ Vzero zero 0 0
 Vsense sense 0 0
 Vint int_rst 0 {vdd}
 Vhalf half_sink 0 0
-Vstrobe strobe 0 0
+* One strobe at 100 ns settles the comparator's latch in a transient, which an
+* operating point leaves metastable; op and ac see the strobe low.
+Vstrobe strobe 0 pulse(0 {vdd} 100n 1n 1n 200n 1)
 Vcode4 code4 0 {vdd}
 Vcode3 code3 0 0
 Vcode2 code2 0 0

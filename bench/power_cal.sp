@@ -9,8 +9,11 @@ Vyc yc 0 8
 
 .control
 set num_threads=1
-op
-let power_uw = -i(vdd)*{vdd}*1e6
+* Read the power from a transient after the strobe has settled the latch
+tran 1n 3u
+let supply_power = -i(vdd)*{vdd}
+meas tran power_w avg supply_power from=2u to=3u
+let power_uw = power_w*1e6
 echo "power_uw = $&power_uw"
 .endc
 .end
