@@ -229,11 +229,11 @@ to a copy of the logic or its bench and counted, then undone.
    * - Finding 24: a half LSB added rather than sunk leaves the search one code low.
      - blocking
      - offset_sense sinks the half LSB from si (a DAC unit at twice its L into a 1:1 nfet mirror), and the logic bench's model sinks it too. Planted in the model, a half LSB added gives 208 failed searches, and none gives 60.
-     - row logic_failures (0 of 323); row offset_searched on the whole circuit
+     - row logic_failures (0 of 323); row half_lsb_ratio (0.491 to 0.500 at the three corners); row offset_searched on the whole circuit (41.1 nA worst of 60 samples)
    * - Finding 25: a search that starts before the bias is up holds a wrong code with done high.
      - blocking
      - bias_ok from offset_sense, synchronised in two flip-flops; sixteen settle cycles at code 16; a bias lost before done restarts the search. Planted: no wait for bias, 244 failures; four settle cycles, 333.
-     - row logic_failures, with bias absent, late and lost cases; row search_done_without_i1 and row search_cycles on the whole circuit from a supply ramp
+     - row logic_failures, with bias absent, late and lost cases; rows bias_ok_present and bias_ok_absent at every corner; row search_done_without_i1 (0 at every corner) and row search_cycles (38 to 40) on the whole circuit from a supply ramp with rst_n rising with it, clk at 2 MHz
    * - cal = 0 must force the analog controls to their normal states without a clock, and cal rising without a reset must start nothing.
      - margin
      - The controls and done are gated by cal combinationally; cal is read once, when its synchroniser is full after reset. Planted: done not forced by cal, 21 failures; zero not gated, 1.
@@ -250,4 +250,20 @@ to a copy of the logic or its bench and counted, then undone.
      - margin
      - The planted patch inverts the kept bit (329 failed searches).
      - fault inverted_kept_bit on row logic_failures
+   * - The comparator's SR latch loaded its two inputs by an amount that depends on the held state: a NAND latch gave 4 mV of offset without mismatch, and the comparator repeated its last decision.
+     - blocking
+     - Equal inverters on both latch outputs, then a NOR latch; the input pair at 12 um^2 with a weak tail gives 2.8 mV of sigma.
+     - rows comparator_offset (8.77 mV against 11.25, 3 sigma of 20 samples) and comparator_decision (2.91 ns against 50), every corner
+   * - Zero switches at W/L 20 measured 3 kOhm at ss_cold, which left 1.4 uA of x inside the part during the search and a zeroing residual of -110 nA.
+     - blocking
+     - Zero switches of nfet_01v8_lvt at W/L 67, -9.9 nA at ss_cold.
+     - offset_sense bench (zero_residual_na, printed, no row); row offset_searched
+   * - The off steering switch and the held integrator could leak into out after the search at the hot corner.
+     - margin
+     - Low-threshold transmission gates, and si held at the reference after the search so the off switch sees almost no voltage.
+     - row off_leakage (0.061 nA at ff_hot)
+   * - An operating point leaves the comparator's latch metastable, which read 87 uW of idle power for the search blocks, and the whole circuit's operating point at vdd = 0 failed at ss_cold.
+     - minor
+     - The power after a search is read from a transient after one strobe; the search bench starts every node at 0 V.
+     - row power_cal (501.6 uW at tt); rows offset_searched and search_cycles
 

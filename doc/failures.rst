@@ -313,3 +313,29 @@ the DAC had already settled; it now fails any search with fewer than sixteen
 settle cycles before the first integration. The kit's KLayout deck runs four
 threads, so the flow runs a copy of it set to one under build/flow.
 
+Search analog blocks, first cuts
+--------------------------------
+
+A NAND latch after the StrongArm latch loaded its two outputs by the held state
+and gave 4 mV of offset with no mismatch; equal inverters and a NOR latch
+replaced it. The first input pair (6 um^2, strong tail) gave 4.06 mV of sigma
+at ss_cold, a 3 sigma of 12.6 mV against 11.25; the pair is now 12 um^2 with a
+weak tail (2.82 mV). pfet_01v8 at L = 32 um has no model, so the half-LSB unit
+is two DAC units of L = 16 in series. The bias detector against four long
+nfets with their gates at vdd did not trip at tt, and once stronger its
+operating point failed at ss_cold, so it is held by a 1.1 MOhm res_high_po.
+Zero switches at W/L 20 measured 3 kOhm at ss_cold and left a zeroing residual
+of -110 nA; at W/L 67 it is -9.9 nA (offset_sense and comparator benches).
+
+Whole-circuit search bench, first cuts
+--------------------------------------
+
+The bench's operating point at vdd = 0 failed at ss_cold, so the search starts
+every node at 0 V, as the part does at power-up. done read high 1.25 ns into
+the run, before the logic's first evaluation, so done and bias_ok are read
+from rst_n rising on. The logic's half-LSB control first shared the name half
+with the load's vdd/2 node, and the two sources made the matrix singular. With
+the first zero switches and bias detector the search at ss_cold kept codes 16
+to 18 with 146 to 598 nA left, and bias_ok never rose in the nominal sample;
+the blocks above fixed both (40 cycles, 39.8 nA worst of 20 samples).
+

@@ -6,11 +6,15 @@ current inputs of up to ±8 uA with a 10 uA bias current I1, so full scale is
 3.2 uA. Two saturation-region MOS-translinear (MTL) squarers take x + y and
 x - y, and their difference is the product. It is meant for synchronous
 demodulation of sensor excitation up to 1 MHz and for instantaneous power in
-metering. A 5-bit trim DAC on the output cancels the offset. The circuit is
+metering. A 5-bit trim DAC on the output cancels the offset, with a code held
+on five pins or, in the search mode (tsuga_quad_cal), a code that the part
+finds itself each time it leaves reset. The circuit is
 hand-written SPICE on the kit's device models (sky130A), one block a file. The
 input mirrors (input_mirrors), the translinear core (mtl_core) and the output
 mirrors (out_mirror) are drawn by Magic scripts and simulated from their
-extracted layouts.
+extracted layouts. The search mode adds two analog blocks on transistors
+(offset_sense, comparator) and search logic in SystemVerilog
+(rtl/offset_search.sv), placed and routed by the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -42,6 +46,25 @@ extracted layouts.
           +------+------------------+
                  v
                 out  (F_A - F_B, into the next stage at vdd/2)
+```
+
+In the search mode, tsuga_quad_cal wraps the multiplier:
+
+```
+ xp xn yp yn ----+---------------------> tsuga_quad ---- core_out --+
+                 |  zero switches             ^ code[4:0]           |
+ +---------------v--------------------+       |      +--------------v-------+
+ | offset_sense                        |       |      | steering: out pin,   |--> out
+ | zero switches, bias_ok detector,   |       |      | or si (1 pF) against |
+ | half-LSB sink, vdd/2 reference      |       |      | ref, reset to ref    |
+ +---+------------------------+-------+       |      +---+----------+-------+
+     | bias_ok                ^ zero, sense,  |          | si       | ref
+     |                        | int_rst, half |      +---v----------v---+
+ +---v------------------------+---------------+--+   | comparator       |
+ | offset_search (rtl/, OpenROAD sky130hd)       |<--| StrongARM + SR   |
+ | sync, 16 settle cycles, 5-step SAR, hold      |-->| latch            |
+ +---^----------^--------^---------------^-------+   +------------------+
+     clk       rst_n    cal        code_pin[4:0]        strobe -> / <- cmp
 ```
 
 ## Results
@@ -125,6 +148,27 @@ kit's stock OpenROAD flow on sky130hd):
 | Setup and hold slack, ss, -40 C, 1.60 V Liberty, 5% derate, 50 ns clock | at least 0 | 12.08 and 1.40 | ns |
 | Setup and hold slack, ff, -40 C, 1.95 V Liberty, 5% derate | at least 0 | 13.74 and 0.11 | ns |
 
+The search mode's rows come from these runs on 24 December 2026, each with the
+same netlists as the sign-off run above plus offset_sense and comparator from
+their schematics: `signoff sim signoff/tsuga_quad.toml search --corner
+tt,ss_cold,ff_hot` at commit d870a1f (20 samples a corner, the logic through
+Icarus in ngspice's d_cosim, 2 MHz clock, from a supply ramp with rst_n rising
+with it), `... search_without_i1 bandwidth_cal` and `... power_cal` at commit
+f532ad2, and `... comparator offset_sense` at commit 12ea1ae:
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Output offset at x = y = 0 after the search, inputs at +8 and -8 uA during it | at most 100 | 41.1 | nA | ff_hot sample 11 | met |
+| Clock cycles from rst_n rising with the supply to done | at most 48 | 40 | | ss_cold | met |
+| done raised with I1 absent | at most 0 | 0 | | every corner | met |
+| Supply power after a search, full-scale inputs, reference on | at most 600 | 501.6 | uW | tt | met |
+| Bandwidth from y through the steering switch | at least 20 | 21.4 | MHz | ff_hot | met |
+| Comparator input offset, 3 sigma about the mean of 20 samples | -11.25 to 11.25 | 8.77 | mV | tt | met |
+| Comparator decision time at 1 mV of overdrive | at most 50 | 2.91 | ns | ss_cold | met |
+| Half-LSB search sink over the DAC's 16 to 17 step | 0.47 to 0.53 | 0.491 | | ss_cold | met |
+| Output current lost to the off switches after the search | at most 5 | 0.061 | nA | ff_hot | met |
+| bias_ok with I1 present, and with I1 absent | 1, and 0 | 1 and 0 | | every corner | met |
+
 Rows that are not met yet are listed in signoff/pending, which CI prints on
 every run. Two rows of the crossings of the supply, temperature and passive
 ranges, recorded by `make crossings` in doc/runs/crossings.txt, are listed
@@ -142,15 +186,27 @@ supply change at ss and 125 C.
 | out | current out | 3.2 uA full scale | positive into a load at vdd/2 |
 | code4 to code0 | static digital | vss or vdd | offset-binary trim code, 16 is zero |
 
+tsuga_quad_cal, the search mode, has the pins above (out after its steering
+switch, code4 to code0 as the held code for cal = 0) and these:
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| clk | digital in | vss or vdd | 0.5 to 2 MHz; the search counts cycles |
+| rst_n | digital in | vss or vdd | low holds the logic in reset; the search starts when it rises and bias_ok is high |
+| cal | digital in, static | vss or vdd | 1: search after each reset; 0: code4 to code0 drive the DAC, no clock needed |
+| done | digital out | vss or vdd | high once the code is valid, at once for cal = 0; low while the bias is absent |
+
 ## Use
 
 You need the sign-off command `signoff`, which this project relies on and does
 not contain. Its last line is the verdict, and only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in signoff/pending. You also need ngspice 45 with its shared
-library (libngspice), Magic, Netgen, KLayout, OpenVAF, Python 3.11 with the
-packages of requirements.txt (numpy, pytest, and matplotlib for the plots),
-and the sky130A PDK under $PDK_ROOT.
+library (libngspice) and its Icarus bridge (ivlng), Magic, Netgen, KLayout,
+OpenVAF, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow
+scripts under $FLOW_HOME, Python 3.11 with the packages of requirements.txt
+(numpy, pytest, and matplotlib for the plots), and the sky130A PDK under
+$PDK_ROOT.
 
 On a fresh machine, run the whole circuit at the typical corner, bench by bench,
 which prints every figure and the rows they feed:
@@ -181,6 +237,7 @@ doc/runs/ under its own name:
 | `make records` | `make surface`, `make spectrum` and `make demodulation`: the 33 x 33 linearity surface, a 200-cycle spectrum at 1 MHz and demodulation from 10 kHz to 1 MHz, on the model fitted at each corner, each against one transistor point |
 | `make characterise` | output compliance, input pin voltage, supply rejection and output noise at each corner |
 | `make law-range` | the input range over which the product law holds, for I1 from 5 to 20 uA and for other input common modes |
+| `make search-records` | the start-up search on the whole circuit at 0.5 and 1 MHz at each corner (the search bench itself runs at 2 MHz) |
 
 `make plots` draws the datasheet's plots into doc/plots/ from runs of its own.
 
@@ -189,8 +246,10 @@ doc/runs/ under its own name:
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top level tsuga_quad.spice |
-| bench/ | ngspice decks, one a figure group, and the common bench harness |
+| bench/ | ngspice decks, one a figure group, the common bench harness, and the logic's Icarus benches (logic/) |
 | layout/ | Magic scripts that draw input_mirrors, mtl_core and out_mirror |
+| rtl/ | the search logic in SystemVerilog, and its wrapper for ngspice's d_cosim |
+| flow/ | the stock OpenROAD flow's configuration and the script that runs it |
 | measure/ | Python measurement code: raw files, surface fit, THD, trim search, model fit and records |
 | model/ | the Verilog-A model |
 | signoff/ | sign-off configurations (the whole circuit, and each drawn cell), the locked limits and the pending list |

@@ -131,6 +131,7 @@ Runs:
 | S | `signoff run signoff/tsuga_quad.toml` | 24 December 2026, at commit 3f831ad |
 | C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026, at commit 3f831ad |
 | L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror, summing-node and return-servo repairs, not run again since |
+| Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
 | R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026, on the design before those repairs, not run again since |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -241,6 +242,64 @@ supply. Over 20 samples at each corner, the trimmed offset is at most 35.3 nA
 at tt, 108.7 nA at ss_cold and 122.0 nA at ff_hot (run S), against 561.8,
 664.9 and 475.2 nA at code 16. The trim range is 1.04 uA or more on each
 side of code 16, and one LSB is about 72 nA.
+
+## Start-up offset search
+
+tsuga_quad_cal is tsuga_quad with two analog blocks and a controller that find
+the trim code on the part itself, at its own supply and temperature, each time
+it leaves reset, with its inputs live. The static mode (cal = 0) is the
+multiplier above with its code on code4 to code0, and needs no clock.
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| the pins of tsuga_quad | | | out is the pin after the steering switch; code4 to code0 are the held code for cal = 0 |
+| clk | digital in | vss or vdd | 0.5 to 2 MHz; every wait counts cycles |
+| rst_n | digital in | vss or vdd | low holds the logic in reset |
+| cal | digital in, static | vss or vdd | 1: search after each reset; 0: the held code, done high |
+| done | digital out | vss or vdd | high once the code is valid; low while the bias is absent |
+
+Sequence, one clock a step, from rst_n rising with cal = 1:
+
+1. The logic reads cal once its two-flop synchroniser is full, then waits for
+   bias_ok, which offset_sense raises once copies of the stack feed and of
+   the DAC reference both carry current (2.6 to 2.8 us after I1 appears).
+2. zero shorts xp to xn and yp to yn, so x = y = 0 inside the part whatever
+   the sources do; sense steers the core's output from out to the integrator
+   node si (1 pF); int_rst holds si at a vdd/2 reference; the code is 16.
+   Sixteen cycles let the inputs, the core and the DAC reference settle.
+3. For each bit from 4 down to 0: one cycle with si reset and the trial code,
+   then two integrating cycles in which the residual, less a half-LSB current
+   sunk from si, charges the capacitor. The comparator is strobed at the
+   middle of the second, and the next rising edge keeps the bit when si
+   stayed below the reference.
+4. done rises, zero and sense return to normal, the half-LSB sink turns off,
+   and the code is held until the next reset. The reference stays on with si
+   held at it, so the off steering switch sees almost no voltage.
+
+A reset during a search aborts it with done low; cal falling aborts it for
+good, and cal rising without a reset starts nothing. A bias lost before done
+restarts the search from code 16.
+
+The whole-circuit bench starts from a supply ramp of 5 us with the bench
+currents ramping with it and rst_n rising with the supply, before the bias has
+settled; it runs clk at 2 MHz, holds x = +8 uA and y = -8 uA during the
+search, then sets both to zero and reads the output over 2 us. Over 20
+samples at each corner (run Q):
+
+| Corner | Searched offset, worst of 20 | Offset with the code held from 27 C, 1.8 V (run S) | Cycles from rst_n to done |
+|---|---|---|---|
+| tt | 39.0 nA | 35.3 nA | 39 |
+| ss_cold | 39.8 nA | 108.7 nA | 40 |
+| ff_hot | 41.1 nA | 122.0 nA | 38 |
+
+The searched offset stays within about half an LSB at every corner, where the
+code held from 27 C drifts to 122 nA at the hot corner. With I1 absent, done
+stays low at every corner. After a search, tsuga_quad_cal draws 501.6 uW at
+tt with full-scale inputs (486.7 uW without the search blocks), and its
+bandwidth through the steering switch is 21.4 MHz at ff_hot (run Q). The
+comparator's input offset has a sigma of 2.8 mV over 20 samples, and it
+decides within 2.9 ns at 1 mV of overdrive. `make search-records` records the
+search at 0.5 and 1 MHz at each corner in doc/runs/search.txt.
 
 ## Behavioural model
 
@@ -400,6 +459,15 @@ within 0.87 to 1.12 LSB over 60 samples.
 
 - Noise is an estimate from ngspice's .noise, which has no periodic noise
   analysis, and its devices are silent in transient.
+- The search mode's transients are noiseless, so the searched offset holds no
+  output noise over a decision (about 12 nA at 3 sigma by .noise, in the
+  plan's budget); the search blocks and the logic are not drawn, and the
+  logic is simulated from its RTL, not from the routed netlist.
+- offset_sense and the comparator draw 14.9 uW at tt and 38.5 uW at ff_hot
+  when idle; the ff_hot figure has not been accounted device by device.
+- The input zero switches leave a residual of 9.9 nA at ss_cold with
+  x = +8 and y = -8 uA during the search (offset_sense bench), against
+  0.3 nA at tt.
 - bias and trim_dac are not drawn. They are simulated from their schematics
   with junction areas and estimated wire loads, so their wiring is an
   estimate.
