@@ -141,22 +141,24 @@ def measure_probe(session, folder, name, path=""):
     return frequency, loop_gain(voltage["forward"], voltage["returned"], current["amplifier"])
 
 
-def run(environment):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not environment.get(name):
-            raise RuntimeError(f"{name} is not set")
+def sweep_loops(environment, cell, loops, path, name, prefix):
+    """Break each loop of a cell in a copy of the netlist, sweep its loop gain at every
+    input point, and print the worst phase margin under the prefix."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not environment.get(variable):
+            raise RuntimeError(f"{variable} is not set")
     folder = Path(environment["SIGNOFF_DIR"])
 
-    # Copy the netlist with both loops broken at the servo outputs
+    # Copy the netlist with every loop broken at its amplifier's output
     # The probes carry no DC, so every sweep runs at the closed loop's operating point.
     lines = Path(environment["SIGNOFF_NETLIST"]).read_text().splitlines()
-    for _, net, held in LOOPS:
-        lines = break_loop(lines, "mtl_core", net, held)
-    netlist = folder / "servo_broken.spice"
+    for _, net, held in loops:
+        lines = break_loop(lines, cell, net, held)
+    netlist = folder / f"{prefix}_broken.spice"
     netlist.write_text("\n".join(lines) + "\n")
 
     session = start_session()
-    session.load(harness_deck("tsuga-quad drain servo loop gain", environment["SIGNOFF_HEADER"],
+    session.load(harness_deck(f"tsuga-quad {name} loop gain", environment["SIGNOFF_HEADER"],
                               netlist, ["Vdd vdd 0 {vdd}", "Vxc xc 0 0", "Vyc yc 0 0"]))
 
     # Sweep every loop at every input point and keep the worst
@@ -164,19 +166,23 @@ def run(environment):
     for x, y in INPUT_POINTS:
         session.command(f"alter vxc dc={x}")
         session.command(f"alter vyc dc={y}")
-        for loop, net, _ in LOOPS:
-            frequency, gain = measure_probe(session, folder, net, CORE_PATH)
+        for loop, net, _ in loops:
+            frequency, gain = measure_probe(session, folder, net, path)
             margin, unity = phase_margin(frequency, gain)
-            print(f"servo {loop} at x {x:+d} uA, y {y:+d} uA: {margin:.2f} degrees at "
+            print(f"{name} {loop} at x {x:+d} uA, y {y:+d} uA: {margin:.2f} degrees at "
                   f"{unity / 1e6:.3f} MHz, {20 * np.log10(abs(gain[0])):.1f} dB at "
                   f"{frequency[0]:g} Hz", flush=True)
             if worst is None or margin < worst[0]:
                 worst = (margin, unity, abs(gain[0]))
 
     margin, unity, low_gain = worst
-    print(f"servo_phase_margin_deg = {margin:.4f}")
-    print(f"servo_unity_gain_mhz = {unity / 1e6:.4f}")
-    print(f"servo_low_frequency_gain_db = {20 * np.log10(low_gain):.3f}")
+    print(f"{prefix}_phase_margin_deg = {margin:.4f}")
+    print(f"{prefix}_unity_gain_mhz = {unity / 1e6:.4f}")
+    print(f"{prefix}_low_frequency_gain_db = {20 * np.log10(low_gain):.3f}")
+
+
+def run(environment):
+    sweep_loops(environment, "mtl_core", LOOPS, CORE_PATH, "drain servo", "servo")
 
 
 def main():
