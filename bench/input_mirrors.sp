@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 * The i1 pin is also the cascode gate of the input mirrors.
 Ii1 vdd i1 10u
 Ri1 vdd i1 1meg
-Xbias vdd 0 i1 vsl vcp vbf vbcg idac vcn vck bias
+Xbias vdd 0 i1 vsl vcp vbf vbcg idac vcn vck vbs bias
 Vdac vdd idac 0
 
 Xdut vdd 0 xp xn yp yn a b i1 vcp input_mirrors

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 * bias block from a 10 uA reference; Vsl reads the stack current
 Ii1 vdd i1 10u
 Ri1 vdd i1 1meg
-Xbias vdd 0 i1 vsl_copy vcp vbf vbcg idac vcn vck bias
+Xbias vdd 0 i1 vsl_copy vcp vbf vbcg idac vcn vck vbs bias
 Vdac vdd idac 0
 Vsl vsl_copy vsl 0
 

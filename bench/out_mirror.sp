@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 * Bias the cell from a 10 uA reference, as the top level does
 Ii1 vdd i1 10u
 Ri1 vdd i1 1meg
-Xbias vdd 0 i1 vsl vcp vbf vbcg idac vcn vck bias
+Xbias vdd 0 i1 vsl vcp vbf vbcg idac vcn vck vbs bias
 Vdac vdd idac 0
 
 Xdut vdd 0 da db out vbf vbcg vck out_mirror
