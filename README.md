@@ -224,8 +224,9 @@ and the tests of the measurement code:
 `make layout` builds the GDS of the drawn cells from their scripts into
 build/gds/, and `make model` compiles the Verilog-A model into
 build/tsuga_quad.osdi. `make signoff` builds both and runs every row at every
-corner as CI does (about 8 minutes on 8 cores, and about 20 more for the
-planted faults).
+corner as CI does: the whole circuit's rows took 18 minutes on 8 cores in the
+clean-clone CI run of 24 December 2026, most of it the search bench's 60
+whole-circuit runs, and the planted faults 2 more.
 
 These targets record runs that CI does not make, failures too, each in
 doc/runs/ under its own name:
