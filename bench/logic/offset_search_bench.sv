@@ -267,11 +267,16 @@ module offset_search_bench;
     cal = 1'b1;
     #1;
     if (done) fail("cal rising after an aborted search: done");
+    expect_idle("cal rising after an aborted search");
+    done_forbidden = 1'b0;
+  endtask
+
+  // Check that nothing starts for a hundred cycles
+  task automatic expect_idle(string label);
     repeat (100) begin
       @(negedge clk);
-      if (done || zero || sense || half) fail("cal rising after an aborted search started something");
+      if (done || zero || sense || half) fail({label, " started something"});
     end
-    done_forbidden = 1'b0;
   endtask
 
   // Mode pin rising without a reset
@@ -283,10 +288,7 @@ module offset_search_bench;
     repeat (10) @(posedge clk);
     done_forbidden = 1'b1;
     #10 cal = 1'b1;
-    repeat (100) begin
-      @(negedge clk);
-      if (done || zero || sense || half) fail("cal rising without a reset started something");
-    end
+    expect_idle("cal rising without a reset");
     done_forbidden = 1'b0;
   endtask
 
