@@ -1,7 +1,7 @@
 * tsuga-quad bench drive
 
 * device under test
-Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 dac_ref stack_gate tsuga_quad
+Xdut vdd 0 i1 xp xn yp yn out code4 code3 code2 code1 code0 dac_ref stack_gate unit_gate tsuga_quad
 
 * bench currents
 .include sources.spice

@@ -2,7 +2,7 @@
 .include spice/tsuga_quad.spice
 
 * multiplier with its search blocks, as in the calibrated top level
-Xdut vdd 0 i1 xp xn yp yn core_out code4 code3 code2 code1 code0 dac_ref stack_gate tsuga_quad
+Xdut vdd 0 i1 xp xn yp yn core_out code4 code3 code2 code1 code0 dac_ref stack_gate unit_gate tsuga_quad
 * The search blocks draw from their own supply source, for their power.
 Xsense vdd_sense 0 xp xn yp yn core_out out si ref dac_ref stack_gate zero sense int_rst half bias_ok offset_sense
 Xcomparator vdd_sense 0 ref si strobe cmp comparator
@@ -11,7 +11,7 @@ Cwdac_ref dac_ref 0 10f
 Cwstack_gate stack_gate 0 10f
 
 * plain multiplier, the reference for what the search blocks take from out
-Xplain vdd 0 i1_plain xp_plain xn_plain yp_plain yn_plain out_plain code4 code3 code2 code1 code0 dac_plain stack_plain tsuga_quad
+Xplain vdd 0 i1_plain xp_plain xn_plain yp_plain yn_plain out_plain code4 code3 code2 code1 code0 dac_plain stack_plain unit_plain tsuga_quad
 
 Vdd vdd 0 {vdd}
 Vdd_sense vdd_sense 0 {vdd}

@@ -35,7 +35,7 @@ def model_deck(header, parameters):
     values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     return ["* tsuga-quad model fit, model",
             f".include {header}",
-            ".subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 idac vbs",
+            ".subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 idac vbs vcn",
             "Nmodel vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 fitted",
             f".model fitted tsuga_quad {values}",
             ".ends tsuga_quad",

@@ -1,8 +1,10 @@
 * tsuga-quad top level
 
-.subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 idac vbs
+.subckt tsuga_quad vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 idac vbs vcn
 * The i1 pin is also the cascode gate of the input mirrors. idac and vbs are
-* brought out for the start-up search blocks only.
+* brought out for the start-up search blocks only, and vcn, the gate of the
+* bias block's 1 uA unit, for the voltage-input transconductors only; the
+* current mode leaves all three open.
 Xbias vdd vss i1 vsl vcp vbf vbcg idac vcn vck vbs bias
 Xinput vdd vss xp xn yp yn a b i1 vcp input_mirrors
 Xcore vdd vss vsl a b da db vbf mtl_core

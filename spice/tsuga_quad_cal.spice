@@ -4,7 +4,7 @@
 + zero sense int_rst half strobe cmp bias_ok
 * The logic drives the code pins and the five controls, and reads cmp and
 * bias_ok. The multiplier's own output is core_out, steered to out or to si.
-Xquad vdd vss i1 xp xn yp yn core_out code4 code3 code2 code1 code0 idac vbs tsuga_quad
+Xquad vdd vss i1 xp xn yp yn core_out code4 code3 code2 code1 code0 idac vbs vcn tsuga_quad
 Xsense vdd vss xp xn yp yn core_out out si ref idac vbs zero sense int_rst half bias_ok offset_sense
 Xcomparator vdd vss ref si strobe cmp comparator
 

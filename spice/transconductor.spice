@@ -1,0 +1,135 @@
+* tsuga-quad voltage-input transconductor
+
+.subckt transconductor vdd vss vinp vinn vcm outp outn vcn vcs
+* One per input. Each side is a regulated current conveyor: the input drives
+* a resistor into a summing node that an amplifier holds at vcm, a fixed
+* 16 uA sink pulls from it, and the amplifier's pfet sources the rest. A
+* half-size pfet on the same gate copies 8 uA - (v(vin) - vcm)/(2R) to an
+* output pin. The sides are crossed at the pins, so
+* I(outp) - I(outn) = (v(vinp) - v(vinn))/(2R): 20 uA/V at R = 25 kOhm.
+* vcn is the gate of the bias block's 1 uA unit and vcs, the i1 pin, the
+* cascode gate that its units sit under, so every sink here copies I1 as the
+* bias block's own units do.
+
+* input resistors
+* 1.41 um wide for matching (1.7 mV of input offset at 0.1 V of common mode);
+* 108.5 um long for 25 kOhm at the typical corner.
+XRp vinp spp vss sky130_fd_pr__res_high_po w=1.41 l=108.5
+XRn vinn spn vss sky130_fd_pr__res_high_po w=1.41 l=108.5
+
+* summing sinks
+* Sixteen 1 uA units a side under one cascode on i1, which at 9.6 um for
+* 16 uA runs at the density of the bias block's i1 cascode, so the units'
+* drains sit where the i1 diode's do.
+XMkp0 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp1 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp2 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp3 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp4 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp5 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp6 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp7 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp8 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp9 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp10 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp11 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp12 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp13 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp14 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkp15 kp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkpc spp vcs kp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 nf=2 ad=2.088 as=2.088 pd=15.27 ps=15.27
+XMkn0 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn1 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn2 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn3 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn4 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn5 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn6 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn7 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn8 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn9 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn10 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn11 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn12 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn13 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn14 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMkn15 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMknc spn vcs kn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 nf=2 ad=2.088 as=2.088 pd=15.27 ps=15.27
+
+* summing pfets and output copies
+* Two fingers of the copy, so the copy is exactly half. W/L 5 keeps VDS(sat)
+* near 0.3 V at 28 uA, fast and hot, within the 0.71 V that vcm + 0.1 V leaves
+* on 1.62 V beside the cascode; L = 2 gives each copy 20 um2 against its
+* share of the input offset.
+XMsp psp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMop pop gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsn psn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+XMon pon gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascodes
+* One gate, vc, for all four, scaled with their bottoms, so each copy's bottom
+* sits at its summing pfet's drain voltage whatever the pin does. W/L 24 to 48
+* keeps them in weak inversion, where VSG moves only about 90 mV over the
+* summing pfet's 4 to 28 uA. The sides cross here.
+XMscp spp vc psp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+XMocp outn vc pop vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMscn spn vc psn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
+XMocn outp vc pon vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* cascode gate
+* A replica of the summing pfet at a higher density than its 28 uA largest
+* current (2 uA in W/L 0.25) sets vc one VSG below vdd, so the summing pfets
+* keep their VDS(sat) and a margin at every corner, and the cascodes the rest.
+XMv vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMvu0 vu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMvu1 vu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMvc vc vcs vu vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=3.98 ps=3.98
+
+* amplifiers
+* nfet_01v8_lvt pairs, since the summing nodes sit at vcm down to 0.71 V on
+* 1.62 V at ss, -40 C. sp drives the diode side, so a rising summing node
+* raises the pfet gate and cuts the summing current. The loads are long
+* (W/L 1/8) so their mismatch enters the input at a quarter of the pair's.
+XMap1 dp spp tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMap2 gp vcm tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlp2 gp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtp tp vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMan1 dn spn tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMan2 gn vcm tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMln1 dn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln2 gn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtn tn vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* tail bias
+* The tails have about 0.16 V at vcm - 0.1 V on 1.62 V, ss, -40 C, so they
+* are wide (W/L 8) in moderate inversion, copied from a diode of their own
+* size that two units feed through a pfet mirror.
+XMbu0 bu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbu1 bu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbc pb vcs bu vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=3.98 ps=3.98
+XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpt vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtd vt vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* estimated wire loads
+Cwspp spp vss 10f
+Cwspn spn vss 10f
+Cwgp gp vss 10f
+Cwgn gn vss 10f
+Cwvc vc vss 10f
+Cwkp kp vss 10f
+Cwkn kn vss 10f
+Cwpsp psp vss 5f
+Cwpsn psn vss 5f
+Cwpop pop vss 5f
+Cwpon pon vss 5f
+Cwdp dp vss 5f
+Cwdn dn vss 5f
+Cwtp tp vss 5f
+Cwtn tn vss 5f
+Cwvt vt vss 5f
+Cwpb pb vss 5f
+Cwbu bu vss 5f
+Cwvu vu vss 5f
+.ends transconductor
