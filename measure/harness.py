@@ -7,13 +7,17 @@ from measure.ngshared import Session
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def harness_deck(title, header, netlist, sources):
-    """Return the whole circuit in the common bench harness, with the bench's own sources."""
+def harness_deck(title, header, netlist, sources, levels=("tsuga_quad.spice",),
+                 harness="harness.spice"):
+    """Return the whole circuit in a bench harness, with the bench's own sources.
+
+    levels names the files of the levels above the leaf cells, lowest first.
+    """
     return [f"* {title}",
             f".include {header}",
             f".include {netlist}",
-            f".include {ROOT / 'spice' / 'tsuga_quad.spice'}",
-            f".include {ROOT / 'bench' / 'harness.spice'}",
+            *(f".include {ROOT / 'spice' / level}" for level in levels),
+            f".include {ROOT / 'bench' / harness}",
             *sources,
             ".end"]
 

@@ -88,29 +88,45 @@ XMvc vc vcs vu vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.34
 * amplifiers
 * nfet_01v8_lvt pairs, since the summing nodes sit at vcm down to 0.71 V on
 * 1.62 V at ss, -40 C. sp drives the diode side, so a rising summing node
-* raises the pfet gate and cuts the summing current. The loads are long
-* (W/L 1/8) so their mismatch enters the input at a quarter of the pair's.
+* raises the pfet gate and cuts the summing current. The loads are pfet_01v8,
+* which matches better than the lvt device, at W/L 4 for a VSD(sat) near
+* 0.13 V: the pfet gate must rise to 0.32 V below vdd at the smallest summing
+* current on 1.98 V, ff, 125 C. L = 1.5 sets the mirror pole against the
+* loads' share of the input offset.
 XMap1 dp spp tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMap2 gp vcm tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlp2 gp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtp tp vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMlp2 gp dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtp tp vt vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XMan1 dn spn tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMan2 gn vcm tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMln1 dn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMln2 gn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtn tn vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMln1 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMln2 gn dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMtn tn vt vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+
+* compensation
+* Each summing node feeds its pfet gate forward through 0.6 pF, which adds a
+* zero below the summing node's pole and a direct path from the input to the
+* gate. The loop then keeps 60 degrees from 4 to 28 uA in the summing pfet,
+* where a capacitor to vdd alone would cost the x bandwidth at 4 uA, ff,
+* 125 C. Bottom plates on the gates, away from the summing nodes; about 10 fF
+* of bottom plate to substrate each.
+XCfp spp gp sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCfn spn gn sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+Cbgp gp vss 10f
+Cbgn gn vss 10f
 
 * tail bias
 * The tails have about 0.16 V at vcm - 0.1 V on 1.62 V, ss, -40 C, so they
-* are wide (W/L 8) in moderate inversion, copied from a diode of their own
-* size that two units feed through a pfet mirror.
+* run in moderate inversion at 0.25 uA/um: seven 2 um fingers copy 3.5 uA
+* from a four-finger diode that two units feed through a pfet mirror. The
+* tail current sets the pair's gm and with it the loop's crossover.
 XMbu0 bu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbu1 bu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbc pb vcs bu vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=3.98 ps=3.98
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpt vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtd vt vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtd vt vt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45
 
 * estimated wire loads
 Cwspp spp vss 10f

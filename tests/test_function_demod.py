@@ -204,3 +204,47 @@ def test_demod_command_line_failures(tmp_path, case):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("measure.demod: ")
+
+
+# Voltage-mode grids in volts, judged with their full-scale input
+@pytest.mark.parametrize("quadrature", [-270e-9, 370e-9])
+def test_voltage_grid(tmp_path, quadrature):
+    folder = make_raw.demod_files(tmp_path, gain=0.9, inphase=0.9 * 1.6e-6 + 50e-9,
+                                  quadrature=quadrature, input_full_scale=0.4)
+    result = demodulate(folder, input_full_scale=0.4)
+    assert result["gain_ratio"] == pytest.approx(0.9, rel=1e-9)
+    assert result["inphase_ratio"] == pytest.approx(1.0 + 50e-9 / (0.9 * 1.6e-6), abs=1e-3)
+    assert result["quadrature_pct_fs"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("grid_scale, option", [(0.4, 8e-6), (0.4, 0.2), (0.4, 0.8), (0.2, 0.4),
+                                                (None, 0.4)])
+def test_full_scale_must_match_grid(tmp_path, grid_scale, option):
+    folder = make_raw.demod_files(tmp_path, input_full_scale=grid_scale)
+    with pytest.raises(ValueError, match="not the full-scale input"):
+        demodulate(folder, input_full_scale=option)
+
+
+@pytest.mark.parametrize("option", [0.0, -0.4, float("nan")])
+def test_full_scale_must_be_positive(tmp_path, option):
+    folder = make_raw.demod_files(tmp_path, input_full_scale=0.4)
+    with pytest.raises(ValueError, match="not positive"):
+        demodulate(folder, input_full_scale=option)
+
+
+def test_voltage_command_line(tmp_path):
+    folder = make_raw.demod_files(tmp_path, gain=1.1, inphase=1.1 * 1.6e-6 * 0.95,
+                                  quadrature=50e-9 - 160e-9, input_full_scale=0.4)
+    result = run("measure.demod", folder, "--input-full-scale", 0.4)
+    assert result.returncode == 0, result.stderr
+    values, names = figures(result)
+    assert names == DEMOD_NAMES
+    assert values["gain_ratio"] == pytest.approx(1.1, rel=1e-5)
+    assert values["inphase_ratio"] == pytest.approx(0.95, abs=1e-3)
+    assert values["quadrature_pct_fs"] == pytest.approx(5.0, abs=0.01)
+
+    # The current-mode default does not fit a grid in volts
+    result = run("measure.demod", folder)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "full-scale input" in result.stderr

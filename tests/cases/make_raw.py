@@ -161,11 +161,17 @@ def demod_wave(average, phase=0.0, gain=1.05, frequency=1e6, stop=6.4 * MICRO, s
 
 
 def demod_files(folder, gain=1.05, offset=50e-9, inphase=1.68e-6, quadrature=-270e-9,
-                center=True, ascii=False):
-    """Write the grid and both transients of the demod bench into folder."""
+                center=True, ascii=False, input_full_scale=None):
+    """Write the grid and both transients of the demod bench into folder.
+
+    With input_full_scale the grid's inputs are written in that unit (0.4 for volts), as the
+    voltage mode's bench writes them, for the same outputs.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     x, y, iout = demod_grid(gain, offset=offset)
+    if input_full_scale is not None:
+        x, y = (values * input_full_scale / DEMOD_GRID[-1] for values in (x, y))
     if not center:
         keep = (x != 0) | (y != 0)
         x, y, iout = x[keep], y[keep], iout[keep]
