@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.harness import start_session
-from measure.harness import ROOT
+from measure.harness import harness_deck, start_session
 from measure.law_range import GRID_SIDE, LIMIT_PCT_FS, law_point, search_scale
 from measure.ngshared import NgspiceError
 
@@ -21,20 +20,15 @@ COMMON_MODE_CAP_V = 0.4
 
 def range_deck(header, netlist):
     """Return the voltage mode in its harness, with a replica input resistor held at 1 V."""
-    return ["* tsuga-quad voltage-mode ranges",
-            f".include {header}",
-            f".include {netlist}",
-            f".include {ROOT / 'spice' / 'tsuga_quad.spice'}",
-            f".include {ROOT / 'spice' / 'tsuga_quad_v.spice'}",
-            f".include {ROOT / 'bench' / 'harness_v.spice'}",
-            "Vdd vdd 0 {vdd}",
-            "Vxc xc 0 0",
-            "Vyc yc 0 0",
-            "Vcmc cmc 0 0",
-            "* replica of the input resistors",
-            "XRreplica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=108.5",
-            "Vreplica replica 0 1",
-            ".end"]
+    return harness_deck("tsuga-quad voltage-mode ranges", header, netlist,
+                        ["Vdd vdd 0 {vdd}",
+                         "Vxc xc 0 0",
+                         "Vyc yc 0 0",
+                         "Vcmc cmc 0 0",
+                         "* replica of the input resistors",
+                         "XRreplica replica 0 0 sky130_fd_pr__res_high_po w=1.41 l=108.5",
+                         "Vreplica replica 0 1"],
+                        levels=("tsuga_quad.spice", "tsuga_quad_v.spice"), harness="harness_v.spice")
 
 
 def equivalent_current(vin, resistance):
