@@ -339,3 +339,30 @@ the first zero switches and bias detector the search at ss_cold kept codes 16
 to 18 with 146 to 598 nA left, and bias_ok never rose in the nominal sample;
 the blocks above fixed both (40 cycles, 39.8 nA worst of 20 samples).
 
+
+Voltage-input transconductor, first cuts
+----------------------------------------
+
+The first summing pfets were pfet_01v8_lvt at W/L 0.75 and L = 4, for a low
+gm/I. They needed 1.11 V of VSG at 16 uA and tt, which at 28 uA, ss, -40 C
+would have put the pfet gate below the amplifier's output range; W/L 5 at L = 2
+brings VDS(sat) near 0.3 V at 28 uA. A cascode gate one VSG of a long pfet
+diode below vdd left the summing cascodes 152 mV short of saturation at ff,
+125 C, 1.62 V with vcm at its top, and the summing pfets 192 mV short at their
+largest current. A gate one nfet_01v8_lvt VGS below vcm, with the follower in
+a p-well of its own, failed the other way at the same corner, because the
+pfet_01v8_lvt cascodes conduct at a VSG near 0.1 V there while the follower's
+VGS stays near 0.3 V. The gate now comes from a pfet_01v8_lvt diode of the
+summing pfets' length at a higher current density than their largest, which
+tracks them over the corners (smallest margins 50 mV on the summing pfets and
+18 mV on the summing cascodes, at ff, 125 C, 1.62 V, operating points of the
+first cut).
+
+The first amplifier (pfet_01v8_lvt loads at W/L 1/8, no compensation) gave a
+phase margin of 41.5 to 52.6 degrees, and its loads sat in triode with 0.33 V
+across them at ff, 125 C, which held the loop gain to 17 dB there and cost Gm
+about 5%. pfet_01v8 loads at W/L 4, tails at 3.5 uA and 0.6 pF from each
+summing node to its pfet gate give 36.6 dB and 65.6 to 68.2 degrees. The first
+loop-gain bench broke the loop at the pfet gates only, which left the new
+capacitor joining the two sides of the break and read 88 to 101 degrees; the
+bench now moves every capacitor on the gate node to the loop side.
