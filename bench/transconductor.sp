@@ -40,7 +40,7 @@ XRreplica replica_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=108.5
 .control
 set num_threads=1
 save v(vx) i(voutp) i(voutn) i(vblock) i(vreplica)
-save @m.xdut.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xmsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmsn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmsp2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmsn2.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * read the replica resistor
 op
@@ -126,7 +126,7 @@ foreach edge 0.4 -0.4
     set side = n
   end
   op
-  let summing_ua = abs(@m.xdut.xms{$side}.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+  let summing_ua = (abs(@m.xdut.xms{$side}.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xms{$side}2.msky130_fd_pr__pfet_01v8_lvt[id]))*1e6
   echo "bandwidth_summing_side_{$side}_ua = $&summing_ua"
   ac dec 20 1e4 1e10
   let xm = mag(i(voutp) - i(voutn))
@@ -151,8 +151,8 @@ foreach supply 1.62 1.98
     foreach cm -0.1 0 0.1
       alter vinput_cm dc = $cm
       dc vvx -0.4 0.4 0.4 vpin 0.5 0.85 0.35
-      let copy_p = i(voutp)/(0.5*abs(@m.xdut.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]))
-      let copy_n = i(voutn)/(0.5*abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]))
+      let copy_p = i(voutp)/(0.5*(abs(@m.xdut.xmsn.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xmsn2.msky130_fd_pr__pfet_01v8_lvt[id])))
+      let copy_n = i(voutn)/(0.5*(abs(@m.xdut.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xmsp2.msky130_fd_pr__pfet_01v8_lvt[id])))
       foreach copy copy_p copy_n
         let low = vecmin({$copy})
         let high = vecmax({$copy})

@@ -16,7 +16,7 @@ INSTANCES = ("xgmx", "xgmy")
 # Each side by its pfet gate; the summing pfet and its copy have their sources on vdd
 SIDES = (("p", "gp"), ("n", "gn"))
 HELD = "vdd"
-SUMMING_DEVICE = {"p": "xmsp", "n": "xmsn"}
+SUMMING_DEVICES = {"p": ("xmsp", "xmsp2"), "n": ("xmsn", "xmsn2")}
 
 # Input points: name, inputs' common mode against vcm, vx and vy in volts
 # At vcm - 0.1 V, vx = vy = -0.4 V drives each p side hardest and +0.4 V each n side.
@@ -29,10 +29,10 @@ POINTS = (("rest", 0.0, 0.0, 0.0),
 SOURCES = ["Vdd vdd 0 {vdd}", "Vxc xc 0 0", "Vyc yc 0 0", "Vcmc cmc 0 0"]
 
 
-def summing_current_vector(instance, side):
-    """Return the ngspice vector of the summing pfet's drain current."""
-    device = SUMMING_DEVICE[side]
-    return f"@m.xdut.{instance}.{device}.msky130_fd_pr__pfet_01v8_lvt[id]"
+def summing_current_vectors(instance, side):
+    """Return the ngspice vectors of the drain currents of the summing pfet's two halves."""
+    return [f"@m.xdut.{instance}.{device}.msky130_fd_pr__pfet_01v8_lvt[id]"
+            for device in SUMMING_DEVICES[side]]
 
 
 def capacitors_to_loop_side(lines, subckt, net):
@@ -111,7 +111,8 @@ def run(environment):
         first = len(session.log)
         session.command("op")
         check_operating_point(session, first)
-        currents = {(instance, side): session.vector(summing_current_vector(instance, side))
+        currents = {(instance, side): sum(abs(session.vector(vector))
+                                          for vector in summing_current_vectors(instance, side))
                     for instance in INSTANCES for side, _ in SIDES}
         for instance in INSTANCES:
             for side, net in SIDES:

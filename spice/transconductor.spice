@@ -57,24 +57,29 @@ XMkn15 kn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.243
 XMknc spn vcs kn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 nf=2 ad=2.088 as=2.088 pd=15.27 ps=15.27
 
 * summing pfets and output copies
-* Two fingers of the copy, so the copy is exactly half. W/L 5 keeps VDS(sat)
+* Each summing pfet is two instances equal to its copy, because the kit's
+* corner shift of the threshold follows an instance's total width, so one
+* instance of two fingers would not copy 2:1 at ss or ff. W/L 5 keeps VDS(sat)
 * near 0.3 V at 28 uA, fast and hot, within the 0.71 V that vcm + 0.1 V leaves
-* on 1.62 V beside the cascode; L = 2 gives each copy 20 um2 against its
-* share of the input offset.
-XMsp psp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XMop pop gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsn psn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XMon pon gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* on 1.62 V beside the cascode; 39 um2 a device holds the input offset at
+* -40 C, where they run near weak inversion.
+XMsp psp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMsp2 psp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMop pop gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMsn psn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMsn2 psn gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMon pon gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * cascodes
 * One gate, vc, for all four, scaled with their bottoms, so each copy's bottom
-* sits at its summing pfet's drain voltage whatever the pin does. W/L 24 to 48
-* keeps them in weak inversion, where VSG moves only about 90 mV over the
-* summing pfet's 4 to 28 uA. The sides cross here.
-XMscp spp vc psp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
-XMocp outn vc pop vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMscn spn vc psn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
-XMocn outp vc pon vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* sits at its summing pfet's drain voltage whatever the pin does. W/L 48 keeps
+* them near weak inversion for a low VDS(sat); L = 2 holds the bottoms' drains
+* within a few mV while the pin sits 0.5 V below the summing node. The sides
+* cross here.
+XMscp spp vc psp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+XMocp outn vc pop vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45
+XMscn spn vc psn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
+XMocn outp vc pon vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45
 
 * cascode gate
 * A replica of the summing pfet at a higher density than its 28 uA largest
