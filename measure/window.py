@@ -78,3 +78,30 @@ def _check_window(time, start, stop):
     if stop <= start:
         raise ValueError(f"window {start:g} to {stop:g} s is empty inside the data")
     return float(start), float(stop)
+
+
+def sliding_average(time, signal, width, centres):
+    """Return the mean of the linearly interpolated waveform over width about each centre."""
+    time, signal = check_waveform(time, signal)
+    if not (math.isfinite(width) and width > 0):
+        raise ValueError(f"width must be positive, not {width}")
+    centres = np.asarray(centres, dtype=float).ravel()
+    if len(centres) == 0 or not np.all(np.isfinite(centres)):
+        raise ValueError("centres are empty or hold NaN or inf")
+    starts, stops = centres - width / 2, centres + width / 2
+    slack = 1e-9 * (time[-1] - time[0])
+    if np.min(starts) < time[0] - slack or np.max(stops) > time[-1] + slack:
+        raise ValueError(f"windows from {np.min(starts):g} to {np.max(stops):g} s lie outside "
+                         f"the data, {time[0]:g} to {time[-1]:g} s")
+    starts, stops = np.maximum(starts, time[0]), np.minimum(stops, time[-1])
+    return (_integral(time, signal, stops) - _integral(time, signal, starts)) / (stops - starts)
+
+
+def _integral(time, signal, points):
+    # Integrate exactly to each point: trapezoids to the knot before it, then the part segment
+    steps = np.diff(time)
+    knots = np.concatenate([[0.0], np.cumsum(steps * (signal[:-1] + signal[1:]) / 2)])
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    into = points - time[index]
+    slope = (signal[index + 1] - signal[index]) / steps[index]
+    return knots[index] + signal[index] * into + slope * into ** 2 / 2

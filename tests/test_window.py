@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
 import make_raw  # noqa: E402
-from measure.window import whole_cycles, window_average  # noqa: E402
+from measure.window import sliding_average, whole_cycles, window_average  # noqa: E402
 
 FREQUENCY = 1e6
 
@@ -123,3 +123,46 @@ def test_too_few_cycles_raise():
         whole_cycles(time, 3e-6, FREQUENCY)
     with pytest.raises(ValueError, match="increasing"):
         whole_cycles(time[::-1], 1e-6, FREQUENCY)
+
+
+def test_sliding_matches_window_average():
+    time = grid()
+    signal = 2e-6 * np.sin(2 * np.pi * FREQUENCY * time + 0.7) + 1e-6 * (time > 2.5e-6)
+    centres = np.array([0.05e-6, 1.2345e-6, 2.5e-6, 2.50001e-6, 5.25e-6])
+    expected = [window_average(time, signal, centre - 50e-9, centre + 50e-9)
+                for centre in centres]
+    np.testing.assert_allclose(sliding_average(time, signal, 100e-9, centres), expected,
+                               rtol=1e-9, atol=1e-18)
+
+
+def test_sliding_by_hand():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    signal = np.array([0.0, 2.0, 2.0, 0.0])
+    np.testing.assert_allclose(sliding_average(time, signal, 3.0, [2.0, 1.5]),
+                               [5.5 / 3, 5 / 3], rtol=1e-12)
+    np.testing.assert_allclose(sliding_average(time, signal, 1.0, [0.5, 0.75, 3.25]), [1.0, 1.4375, 1.4375],
+                               rtol=1e-12)
+
+
+def test_sliding_cancels_step_alternation():
+    time = grid()
+    alternating = 1e-6 * (-1.0) ** np.arange(len(time))
+    averages = sliding_average(time, 3e-6 + alternating, 20e-9, np.linspace(1e-6, 4e-6, 50))
+    assert np.max(np.abs(averages - 3e-6)) < 0.2e-6
+
+
+def test_bad_sliding_raise():
+    time = grid()
+    signal = np.sin(time * 1e6)
+    with pytest.raises(ValueError, match="outside"):
+        sliding_average(time, signal, 100e-9, [1e-6, 5.29e-6])
+    with pytest.raises(ValueError, match="outside"):
+        sliding_average(time, signal, 100e-9, [0.01e-6])
+    with pytest.raises(ValueError, match="positive"):
+        sliding_average(time, signal, 0.0, [1e-6])
+    with pytest.raises(ValueError, match="NaN"):
+        sliding_average(time, signal, 100e-9, [np.nan])
+    with pytest.raises(ValueError, match="empty"):
+        sliding_average(time, signal, 100e-9, [])
+    with pytest.raises(ValueError, match="increasing"):
+        sliding_average(time[::-1], signal, 100e-9, [1e-6])

@@ -176,3 +176,70 @@ def demod_files(folder, gain=1.05, offset=50e-9, inphase=1.68e-6, quadrature=-27
         write_raw(folder / f"demod_{name}.raw",
                   [("Transient Analysis", {"time": time, "iout": signal})], ascii)
     return folder
+
+
+VOLTAGE_GRID = np.linspace(-0.4, 0.4, 9)
+SOURCE_RESISTANCE = 100.0
+
+
+def law_gain(resistance=25e3, bias=BIAS_CURRENT):
+    return 1 / (8 * (resistance + SOURCE_RESISTANCE) ** 2 * bias)
+
+
+def voltage_grid(gain=1.1, resistance=25e3, bias=BIAS_CURRENT, slope_x=2e-7, slope_y=-3e-7,
+                 offset=50e-9):
+    """Return vx, vy and iout for a mode whose gain is gain times the law's."""
+    vx, vy = (values.ravel() for values in np.meshgrid(VOLTAGE_GRID, VOLTAGE_GRID, indexing="ij"))
+    iout = gain * law_gain(resistance, bias) * vx * vy + slope_x * vx + slope_y * vy + offset
+    return vx, vy, iout
+
+
+def voltage_grid_file(folder, name="linearity_v.raw", ascii=False, gain=1.1, resistance=25e3,
+                      bias=BIAS_CURRENT, first_pct=0.0, last_pct=0.0, replica=None, i1=None):
+    vx, vy, iout = voltage_grid(gain, resistance, bias)
+    iout = iout + bump_pattern(first_pct, last_pct) * FULL_SCALE / 100
+    vectors = {"vx": vx, "vy": vy, "iout": iout,
+               "i1": np.full_like(vx, bias) if i1 is None else i1,
+               "rrep": np.full_like(vx, resistance) if replica is None else replica}
+    return write_raw(Path(folder) / name, [("DC transfer characteristic", vectors)], ascii)
+
+
+FUNCTION_V_EDGES = np.array([15, 16, 17, 18, 19, 20]) * MICRO
+FUNCTION_V_STOP = 24 * MICRO
+
+
+def function_v_levels(resistance=25e3, bias=BIAS_CURRENT):
+    return np.array([1, -1, 1, -1]) * 0.16 * law_gain(resistance, bias)
+
+
+def function_v_wave(levels=None, overload=-4e-6, excursion=1e-6, excursion_time=0.3e-6,
+                    alternation=0.0, edge=2e-9, seed=13):
+    """Return time and iout through the four quadrants, an overload from 19 to 20 us and a
+    rectangular excursion for excursion_time after the return edge at 20 us.
+
+    alternation adds +-alternation on alternate time steps, as ngspice's trapezoidal rule
+    leaves on i(vmeas) after a fast edge.
+    """
+    levels = function_v_levels() if levels is None else np.asarray(levels, dtype=float)
+    time = np.union1d(jittered_time(FUNCTION_V_STOP, 1e-9, seed),
+                      np.concatenate([FUNCTION_V_EDGES, FUNCTION_V_EDGES + edge]))
+    signal = np.zeros_like(time)
+
+    # Step through the quadrants, into the overload and back
+    previous = 0.0
+    for start, level in zip(FUNCTION_V_EDGES, [*levels, overload, levels[-1]]):
+        signal += (level - previous) * np.clip((time - start) / edge, 0, 1)
+        previous = level
+    returned = time - FUNCTION_V_EDGES[-1]
+    signal += np.where((returned > 0) & (returned < excursion_time), excursion, 0.0)
+    signal += alternation * (-1) ** np.arange(len(time))
+    return time, signal
+
+
+def function_v_file(folder, name="function_v.raw", resistance=25e3, bias=BIAS_CURRENT,
+                    replica=None, ascii=False, **options):
+    time, signal = function_v_wave(**options)
+    i1 = bias * np.clip(time / (10 * MICRO), 0, 1)
+    vectors = {"time": time, "iout": signal, "i1": i1,
+               "rrep": np.full_like(time, resistance) if replica is None else replica(time)}
+    return write_raw(Path(folder) / name, [("Transient Analysis", vectors)], ascii)
