@@ -102,28 +102,28 @@ XMap1 dp spp tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 XMap2 gp vcm tp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMlp2 gp dp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMtp tp vt vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMtp tp vt vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XMan1 dn spn tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMan2 gn vcm tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMln1 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMln2 gn dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMtn tn vt vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMtn tn vt vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * compensation
-* Each summing node feeds its pfet gate forward through 0.6 pF, which adds a
-* zero below the summing node's pole and a direct path from the input to the
-* gate. The loop then keeps 60 degrees from 4 to 28 uA in the summing pfet,
+* Each summing node feeds its pfet gate forward through about 1.8 pF, which
+* adds a zero below the summing node's pole and a direct path from the input
+* to the gate. The loop then keeps 60 degrees from 4 to 28 uA in the summing pfet,
 * where a capacitor to vdd alone would cost the x bandwidth at 4 uA, ff,
 * 125 C. Bottom plates on the gates, away from the summing nodes; about 10 fF
 * of bottom plate to substrate each.
-XCfp spp gp sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XCfn spn gn sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XCfp spp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfn spn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cbgp gp vss 10f
 Cbgn gn vss 10f
 
 * tail bias
 * The tails have about 0.16 V at vcm - 0.1 V on 1.62 V, ss, -40 C, so they
-* run in moderate inversion at 0.25 uA/um: seven 2 um fingers copy 3.5 uA
+* run in moderate inversion at 0.25 uA/um: nine 2 um fingers copy 4.5 uA
 * from a four-finger diode that two units feed through a pfet mirror. The
 * tail current sets the pair's gm and with it the loop's crossover.
 XMbu0 bu vcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
