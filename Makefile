@@ -5,7 +5,8 @@ SHELL := /bin/bash
 
 CONFIG := signoff/tsuga_quad.toml
 BENCHES := power linearity bandwidth thd demod function core servo return_servo supply fold returns trim_dac model \
-	logic logic_reset flow comparator offset_sense search search_without_i1 power_cal bandwidth_cal
+	logic logic_reset flow comparator offset_sense search search_without_i1 power_cal bandwidth_cal \
+	transconductor gm_loop power_v linearity_v supply_v bandwidth_v thd_v demod_v function_v
 RUNS := doc/runs
 RECORDS := surface spectrum demodulation
 
@@ -97,7 +98,7 @@ mismatch: layout model
 # written under build/ so that CI never runs them.
 CROSSING_BENCHES := tsuga_quad:core tsuga_quad:linearity tsuga_quad:bandwidth \
 	tsuga_quad:trim_dac tsuga_quad:fold tsuga_quad:supply tsuga_quad:returns tsuga_quad:servo \
-	mtl_core:mtl_core out_mirror:out_mirror input_mirrors:input_mirrors
+	tsuga_quad:transconductor mtl_core:mtl_core out_mirror:out_mirror input_mirrors:input_mirrors
 CROSSINGS := ss_cold:temp=125 ff_hot:vdd=1.62 ff_hot:temp=-40 ss_cold:vdd=1.98 \
 	ss_rc_low: ff_rc_high:
 
