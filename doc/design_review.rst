@@ -267,3 +267,56 @@ to a copy of the logic or its bench and counted, then undone.
      - The power after a search is read from a transient after one strobe; the search bench starts every node at 0 V.
      - row power_cal (501.6 uW at tt); rows offset_searched and search_cycles
 
+
+Review of the voltage-input mode
+--------------------------------
+
+The plan's review of the voltage-input transconductor (findings 29 to 32 and
+the lesser points after them) is covered as follows. The figures come from the
+sign-off run of the whole circuit at commit df6cb3c, with the transconductor
+simulated from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Finding 29: the output copy sits outside the loop at another VSD, so with the kit's drain effect it would copy 2 to 4% off at ff, 125 C.
+     - blocking
+     - The summing pfet and its copy share one cascode gate, vc, with cascodes scaled like their bottoms. vc is one VSG of a pfet_01v8_lvt diode of the summing pfets' type and length below vdd, at a higher current density than their largest, so it tracks them over the corners. The cascodes are at L = 2, and each summing pfet is two instances equal to its copy, because the kit's corner threshold shift follows the total width of an instance.
+     - rows copy_ratio_low and copy_ratio_high (0.9993 to 1.0020 over vcm, the input range, the pin voltage and both supply ends), gm_accuracy_low and gm_accuracy_high (0.9946 to 0.9986), gain_v_supply (0.52% worst), every corner
+   * - Finding 30: a unit with its gate on the i1 pin copies about 1.7 I1.
+     - blocking
+     - tsuga_quad exports vcn. Every sink and tail bias in the transconductor is the bias block's 1 uA unit under a cascode on i1, at the density of the i1 diode's own cascode.
+     - row pin_common_mode (8.07 to 8.12 uA), every corner
+   * - Finding 31: an input offset of 5 mV is out of reach.
+     - blocking
+     - The budget is 50 mV (3 sigma). At -40 C the summing pfets and copies run near weak inversion (gm/I of 20 to 38 per volt), so they are 39 um^2 each. The datasheet states the feedthrough that the offset causes.
+     - row gm_input_offset (44.7 mV at ss_cold, 3 sigma of 20 samples), every corner; the linear terms of linearity_v over 20 samples, printed (up to 11.9% FS)
+   * - Finding 32: each side draws 1.5 (16 uA - i), 60 uA at the common-mode edge before the amplifiers.
+     - margin
+     - The budget is 80 uA a transconductor at the common-mode edge.
+     - rows gm_supply_current (76.6 uA at ff_hot) and power_v (633.7 uW at tt)
+   * - The amplifier loop must hold 60 degrees from 4 to 28 uA in the summing pfet, while the x bandwidth at 4 uA, ff, 125 C stays above 10 MHz.
+     - margin
+     - pfet_01v8 loads at W/L 4, tails of 4.5 uA, and 1.8 pF from each summing node forward to its pfet gate. The loop-gain bench breaks the whole gate node, capacitors included, since a break at the gates alone read 88 to 101 degrees.
+     - rows gm_phase_margin (63.3 degrees worst, at rest and at the largest and smallest summing currents) and gm_bandwidth (12.7 MHz at ff_hot), every corner
+   * - gain_v must divide by the current into the i1 pin and use R + 100 Ohm, with the corner's own R.
+     - minor
+     - Every voltage-mode bench reads R from a replica res_high_po of the input resistors' geometry in the same run and I1 through a 0 V source in the i1 line.
+     - rows gain_v (0.952 to 1.041), gain_v_mismatch, linearity_v and function_v
+   * - An input driven to vss pushes past the fold current into one multiplier pin.
+     - minor
+     - No limit in the transconductor: the core recovers on its own.
+     - row recovery_v (0.103 us worst to within 15% of full scale, against 0.5)
+   * - The kit's res_high_po voltage coefficients may not be simulated.
+     - minor
+     - They are commented out in the kit's model, so ngspice's resistor is linear and gm_linearity holds the circuit's own nonlinearity only. The datasheet says so.
+     - row gm_linearity (0.038% of 8 uA worst)
+   * - vcm must be driven, and the amplifier's tail has about 0.16 V at vcm - 0.1 V on 1.62 V, ss, -40 C.
+     - minor
+     - The datasheet states that vcm must be driven. The tails are nine 2 um fingers in moderate inversion.
+     - rows gm_accuracy_low and linearity_v at ss_cold; input common-mode range recorded by ``make range-v``

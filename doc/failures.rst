@@ -366,3 +366,19 @@ summing node to its pfet gate give 36.6 dB and 65.6 to 68.2 degrees. The first
 loop-gain bench broke the loop at the pfet gates only, which left the new
 capacitor joining the two sides of the break and read 88 to 101 degrees; the
 bench now moves every capacitor on the gate node to the loop side.
+
+The block bench then showed the copy ratio at 0.9952 to 1.0073 against 0.997
+to 1.003. The kit's corner shift of the threshold is written in the
+instance's total width, not the width of one finger, so a summing pfet of two
+fingers and a copy of one took different thresholds at ss and ff (-0.4% at
+ss_cold, +0.2% at ff_hot, exact at tt). The L = 0.5 cascodes added about 0.02%
+for each mV between the two bottoms' drains, up to 22 mV with the pin at 0.5 V.
+Each summing pfet is now two instances equal to its copy, and the cascodes
+are at L = 2 (0.9993 to 1.0020). The same bench showed an input offset of
+57.5 mV (3 sigma of 20 samples) at ss_cold, because at -40 C the summing pfets
+and copies run near weak inversion, at a gm/I of 20 to 38 per volt rather
+than the 7 that the plan's budget took; doubling their area to 39 um^2 brought
+it to 44.7 mV. The larger gates cut the x bandwidth at 3.3 uA, ff, 125 C to
+8.5 MHz against 10. Tails of 4.5 uA with 1.8 pF of feedforward give 12.7 MHz
+and 63.3 degrees; 4 uA with 0.6 pF gave 10.5 MHz and 60.8 degrees, and 4.5 uA
+with 0.6 pF 12.4 MHz and 58.1 degrees.

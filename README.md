@@ -8,7 +8,9 @@ x - y, and their difference is the product. It is meant for synchronous
 demodulation of sensor excitation up to 1 MHz and for instantaneous power in
 metering. A 5-bit trim DAC on the output cancels the offset, with a code held
 on five pins or, in the search mode (tsuga_quad_cal), a code that the part
-finds itself each time it leaves reset. The circuit is
+finds itself each time it leaves reset. A voltage-input mode (tsuga_quad_v)
+puts a transconductor of 20 uA/V in front of each input, so that the part
+multiplies two differential voltages of up to ±0.4 V. The circuit is
 hand-written SPICE on the kit's device models (sky130A), one block a file. The
 input mirrors (input_mirrors), the translinear core (mtl_core) and the output
 mirrors (out_mirror) are drawn by Magic scripts and simulated from their
@@ -65,6 +67,23 @@ In the search mode, tsuga_quad_cal wraps the multiplier:
  | sync, 16 settle cycles, 5-step SAR, hold      |-->| latch            |
  +---^----------^--------^---------------^-------+   +------------------+
      clk       rst_n    cal        code_pin[4:0]        strobe -> / <- cmp
+```
+
+In the voltage-input mode, tsuga_quad_v drives the same multiplier from two
+transconductors:
+
+```
+ vxp vxn  vcm  vyp vyn
+   |   |   |    |   |
+ +-v---v---v-+ +v---v---v-+      each side: R into a summing node held at vcm
+ | transcon- | | transcon- |      by an amplifier, a 16 uA sink, a summing pfet
+ | ductor x  | | ductor y  |      and a half-size copy into the pin;
+ +--+-----+--+ +--+-----+--+      x = vx / (2R), y = vy / (2R)
+    |xp   |xn     |yp   |yn
+ +--v-----v-------v-----v--+
+ | tsuga_quad              |---> out = vx vy / (8 R^2 I1)
+ +---------^----------+----+
+           i1         vcn (1 uA unit gate, to the transconductors' sinks)
 ```
 
 ## Results
@@ -186,6 +205,18 @@ supply change at ss and 125 C.
 | out | current out | 3.2 uA full scale | positive into a load at vdd/2 |
 | code4 to code0 | static digital | vss or vdd | offset-binary trim code, 16 is zero |
 
+tsuga_quad also brings out idac and vbs for the search blocks and vcn for the
+transconductors; leave them open in the current mode.
+
+tsuga_quad_v, the voltage-input mode, has vdd, vss, i1, out and code4 to code0
+as above, and these in place of the current inputs:
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| vxp, vxn | voltage in | vcm ± 0.3 V each | vx = v(vxp) - v(vxn), ±0.4 V full scale |
+| vyp, vyn | voltage in | vcm ± 0.3 V each | vy = v(vyp) - v(vyn), ±0.4 V full scale |
+| vcm | voltage in | vdd/2 ± 0.1 V | the inputs' common mode; must be driven, draws no DC current |
+
 tsuga_quad_cal, the search mode, has the pins above (out after its steering
 switch, code4 to code0 as the held code for cal = 0) and these:
 
@@ -236,8 +267,9 @@ doc/runs/ under its own name:
 | `make mismatch` | the linearity grid over 20 mismatch samples at each corner |
 | `make crossings` | the shortest bench of each block at the crossings of the supply, temperature and passive ranges |
 | `make records` | `make surface`, `make spectrum` and `make demodulation`: the 33 x 33 linearity surface, a 200-cycle spectrum at 1 MHz and demodulation from 10 kHz to 1 MHz, on the model fitted at each corner, each against one transistor point |
-| `make characterise` | output compliance, input pin voltage, supply rejection and output noise at each corner |
+| `make characterise` | output compliance, input pin voltage, supply rejection and output noise (both modes) at each corner |
 | `make law-range` | the input range over which the product law holds, for I1 from 5 to 20 uA and for other input common modes |
+| `make range-v` | the voltage mode's input range (how far past ±0.4 V the product law holds) and its inputs' common-mode range, at each corner |
 | `make search-records` | the start-up search on the whole circuit at 0.5 and 1 MHz at each corner (the search bench itself runs at 2 MHz) |
 
 `make plots` draws the datasheet's plots into doc/plots/ from runs of its own.
@@ -246,8 +278,8 @@ doc/runs/ under its own name:
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, and the top level tsuga_quad.spice |
-| bench/ | ngspice decks, one a figure group, the common bench harness, and the logic's Icarus benches (logic/) |
+| spice/ | one block a file, and the top levels tsuga_quad.spice, tsuga_quad_cal.spice (search mode) and tsuga_quad_v.spice (voltage mode) |
+| bench/ | ngspice decks, one a figure group, the bench harnesses of the current and voltage modes, and the logic's Icarus benches (logic/) |
 | layout/ | Magic scripts that draw input_mirrors, mtl_core and out_mirror |
 | rtl/ | the search logic in SystemVerilog, and its wrapper for ngspice's d_cosim |
 | flow/ | the stock OpenROAD flow's configuration and the script that runs it |

@@ -6,8 +6,10 @@ up to ±8 uA, full scale (FS) is 3.2 uA. You can use it to demodulate sensor
 excitation synchronously up to 1 MHz, or to form instantaneous power in
 metering. Two saturation-region MOS-translinear (MTL) squarers take x + y and
 x - y, and their difference is the product. A 5-bit trim DAC on the output
-cancels the offset. The part is built on SKY130 (sky130A) from the kit's own
-devices and runs from one supply of 1.62 to 1.98 V over -40 to 125 C.
+cancels the offset. A voltage-input mode (tsuga_quad_v) puts a
+transconductor of 20 uA/V in front of each input. The part is built on SKY130
+(sky130A) from the kit's own devices and runs from one supply of 1.62 to
+1.98 V over -40 to 125 C.
 
 ## Block diagram
 
@@ -58,6 +60,7 @@ that you feed into i1, so the part has no start-up circuit.
 | yp, yn | current in | 8 uA ± y/2 each | y = I(yp) - I(yn) |
 | out | current out | ±3.2 uA full scale | positive into the load |
 | code4 to code0 | static digital input | vss or vdd | offset-binary trim code, 16 is zero trim |
+| idac, vbs, vcn | bias nodes | | for the search blocks (idac, vbs) and the transconductors (vcn) only; leave them open otherwise |
 
 ## Conditions of use
 
@@ -128,10 +131,11 @@ Runs:
 
 | Run | Command | Date |
 |---|---|---|
-| S | `signoff run signoff/tsuga_quad.toml` | 24 December 2026, at commit 3f831ad |
+| S | `signoff run signoff/tsuga_quad.toml` | 25 December 2026, at commit df6cb3c; the current mode's figures are those of the run at commit 3f831ad, whose circuit it keeps |
 | C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026, at commit 3f831ad |
 | L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror, summing-node and return-servo repairs, not run again since |
 | Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
+| W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit df6cb3c |
 | R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026, on the design before those repairs, not run again since |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -300,6 +304,101 @@ bandwidth through the steering switch is 21.4 MHz at ff_hot (run Q). The
 comparator's input offset has a sigma of 2.8 mV over 20 samples, and it
 decides within 2.9 ns at 1 mV of overdrive. `make search-records` records the
 search at 0.5 and 1 MHz at each corner in doc/runs/search.txt.
+
+## Voltage-input mode
+
+tsuga_quad_v puts a transconductor in front of each current input of
+tsuga_quad, so that the part multiplies two differential voltages, for
+sensors and metering channels that deliver voltages. Each input drives a
+res_high_po resistor R (25.3 kOhm at tt) into a summing node that an amplifier
+holds at vcm. A fixed 16 uA sink pulls from the node, and the amplifier's pfet
+sources the rest; a pfet of half its size on the same gate copies
+8 uA - (v(vin) - vcm)/(2R) into the multiplier's pin. The two sides of an input
+are crossed at the pins, so x = vx/(2R), 20 uA/V at 25 kOhm, and ±0.4 V is
+full scale. The sinks and tails copy I1 through the multiplier's vcn, so the
+mode needs nothing but I1 and vcm. The current mode and its figures are
+unchanged.
+
+| Pin of tsuga_quad_v | Direction | Level | Notes |
+|---|---|---|---|
+| vdd, vss, i1, out, code4 to code0 | | | as tsuga_quad |
+| vxp, vxn | voltage in | vcm ± 0.3 V each | vx = v(vxp) - v(vxn), ±0.4 V full scale |
+| vyp, vyn | voltage in | vcm ± 0.3 V each | vy = v(vyp) - v(vyn), ±0.4 V full scale |
+| vcm | voltage in | vdd/2 ± 0.1 V | the inputs' common mode; it draws no DC current |
+
+You must drive vcm, for example from the signal chain's mid-supply
+reference. Left open, the summing nodes float and the mode does not work.
+Each input sinks or sources its own current, (v(vin) - vcm)/R, so drive it
+from a source of low impedance; the benches use 100 Ohm. The inputs' common
+mode may sit up to 0.1 V from vcm; it moves both pins of an input together by
+(v_cm,in - vcm)/(2R), 2 uA at 0.1 V, inside the pins' tested range.
+
+### Gain law
+
+The mode's gain is
+
+    Iout / (vx vy) = 1 / (8 R^2 I1)
+
+which is 20 uA/V^2, or 3.2 uA at vx = vy = 0.4 V, at 25 kOhm and 10 uA.
+Gm follows the resistor alone while the amplifiers' loop gain is high, so the
+gain moves with the square of the res_high_po corner, about ±25% over the
+kit's ±12.5%. The rows judge the gain against 1/(8 (R + 100 Ohm)^2 I1), with R
+read in the same run from a replica resistor of the same geometry and I1 the
+current into the i1 pin, and the gain against that law is 0.952 to 1.041 over
+the three corners (run S). If you make I1 from a reference voltage across a
+resistor of the same poly, I1 = V_ref / (k R), one R cancels and the gain
+becomes k / (8 R V_ref). If the output also meets a load of the same poly, the
+product of the two is free of the resistor corner.
+
+### Characteristics
+
+Figures from run S, with the transconductors simulated from their
+schematics (T). The transconductor's own rows come from a bench of one
+transconductor fed by the bias block, with its pins held at 0.65 V.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Gm 2 (R + 100 Ohm), least over inputs' common mode vcm, vcm ± 0.1 V | R read from a replica | 0.9966 | 0.9975 | 0.9946 | 0.99 to 1.01 | |
+| Gm linearity, worst residual of a line over ±0.4 V | | 0.010 | 0.005 | 0.038 | at most 0.3 | % of 8 uA |
+| Copy ratio, pin over its share of the summing current | vcm, input range, pins 0.5 to 0.85 V, 1.62 and 1.98 V | 0.9995 to 1.0019 | 0.9995 to 1.0018 | 0.9993 to 1.0020 | 0.997 to 1.003 | |
+| Pin current at vx = 0 | | 8.09 | 8.07 | 8.12 | 7.76 to 8.24 | uA |
+| Input offset, farther end of mean ± 3 sigma of 20 samples | | 34.1 | 44.7 | 27.2 | at most 50 | mV |
+| Bandwidth of x from vx | smallest summing current, about 4 uA | 24.5 | 35.4 | 12.7 | at least 10 | MHz |
+| Loop phase margin, worst of rest, largest and smallest current | | 63.3 | 65.7 | 64.8 | at least 60 | degrees |
+| Supply current of one transconductor | inputs' common mode vcm - 0.1 V | 74.8 | 72.5 | 76.6 | at most 80 | uA |
+| Linearity error, 9 x 9 grid over ±0.4 V | | 0.21 | 0.05 | 0.96 | at most 4 | % FS |
+| Linearity error, worst of 20 samples | | 2.02 | 2.13 | 2.68 | at most 4 | % FS |
+| Gain against 1/(8 (R + 100 Ohm)^2 I1) | vx = vy = ±0.4 V | 1.014 | 1.041 | 0.952 | 0.85 to 1.15 | |
+| Gain change from 1.62 to 1.98 V | | 0.51 | 0.33 | 0.52 | at most 1 | % |
+| Bandwidth from vy | vx = 0.4 V DC | 21.1 | 25.1 | 14.5 | at least 5 | MHz |
+| THD | vx = 0.4 V DC, vy 0.4 V peak at 1 MHz | 0.38 | 0.34 | 0.57 | at most 2 | % |
+| In-phase demodulation over the expected average | 0.4 V sines at 1 MHz | 0.990 | 1.008 | 0.944 | 0.9 to 1.1 | |
+| Quadrature demodulation | | 0.043 | 0.022 | 0.071 | at most 5 | % FS |
+| Four-quadrant product against the law | from a supply ramp | 1.9 | 4.2 | 5.6 | at most 15 | % |
+| Recovery after vxp at vss, to 15% of full scale | | 0.072 | 0.057 | 0.103 | at most 0.5 | us |
+| Supply power, full-scale inputs | 1.8 V, 27 C | 633.7 | | | at most 750 | uW |
+
+The amplifiers' loops cross unity gain at only 1.3 to 2.4 MHz. Each summing
+node also feeds its pfet gate forward through 1.8 pF, and above the loop's
+crossover that path carries the signal, which is what gives x its bandwidth.
+The kit's res_high_po model has its voltage coefficients commented out, so
+ngspice's resistor is linear, and the Gm linearity above holds the circuit's
+own nonlinearity only.
+
+The input offset of the transconductors, up to 45 mV at 3 sigma, is a linear
+term on the output: an x offset of 20 mV is 5% FS at full-scale vy. Over 20
+samples the linear terms of the fit reach 11.9% FS (run S); a fit or a
+whole-cycle average removes them, as it does in demodulation, and an input
+offset trim, searched at start-up like the output offset, is the way below it.
+Driving vxp to vss pushes 8 uA + vcm/(2R), 22.6 to 29.4 uA over the three
+corners, into one multiplier pin, past the fold current, and the output is back within 15% of full scale 57 to 103 ns
+after the input returns.
+
+Output noise with vx = 0.4 V DC is 48.6 pA/√Hz at 1 kHz and 5.7 pA/√Hz at
+1 MHz at tt, nearly all of it the multiplier's own; referred to vy it is
+6.2 uV/√Hz at 1 kHz (ngspice .noise, an estimate; run C). `make range-v`
+records how far past ±0.4 V the product law holds and the inputs'
+common-mode range at full scale (run W).
 
 ## Behavioural model
 
@@ -475,6 +574,11 @@ within 0.87 to 1.12 LSB over 60 samples.
   before the stack feed, return, drain servo, fold mirror, summing-node and
   return-servo repairs and before input_mirrors was drawn, and were not run
   again.
+- The transconductors of the voltage mode are not drawn; their figures are
+  from the schematic with junction areas and estimated wire loads. The
+  kit's res_high_po voltage coefficients are not in its model, so the input
+  resistors are linear in simulation. The voltage mode has no start-up
+  search and no input offset trim.
 - The extraction is capacitance only, with no wire resistance or inductance.
 - Mismatch is run as 20 fixed-seed samples at each corner, which shows the
   spread but not a yield.
