@@ -273,8 +273,8 @@ Review of the voltage-input mode
 
 The plan's review of the voltage-input transconductor (findings 29 to 32 and
 the lesser points after them) is covered as follows. The figures come from the
-sign-off run of the whole circuit at commit df6cb3c, with the transconductor
-simulated from its schematic.
+sign-off run of the whole circuit at commit aac8a56 (the circuit of
+df6cb3c), with the transconductor simulated from its schematic.
 
 .. list-table::
    :header-rows: 1

@@ -131,11 +131,11 @@ Runs:
 
 | Run | Command | Date |
 |---|---|---|
-| S | `signoff run signoff/tsuga_quad.toml` | 25 December 2026, at commit df6cb3c; the current mode's figures are those of the run at commit 3f831ad, whose circuit it keeps |
+| S | `signoff run signoff/tsuga_quad.toml` | 25 December 2026, at commit aac8a56 (the circuit of df6cb3c); the current mode's figures are those of the run at commit 3f831ad, whose circuit it keeps |
 | C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026, at commit 3f831ad |
 | L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror, summing-node and return-servo repairs, not run again since |
 | Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
-| W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit df6cb3c |
+| W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit aac8a56 |
 | R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026, on the design before those repairs, not run again since |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
