@@ -287,7 +287,7 @@ df6cb3c), with the transconductor simulated from its schematic.
    * - Finding 29: the output copy sits outside the loop at another VSD, so with the kit's drain effect it would copy 2 to 4% off at ff, 125 C.
      - blocking
      - The summing pfet and its copy share one cascode gate, vc, with cascodes scaled like their bottoms. vc is one VSG of a pfet_01v8_lvt diode of the summing pfets' type and length below vdd, at a higher current density than their largest, so it tracks them over the corners. The cascodes are at L = 2, and each summing pfet is two instances equal to its copy, because the kit's corner threshold shift follows the total width of an instance.
-     - rows copy_ratio_low and copy_ratio_high (0.9993 to 1.0020 over vcm, the input range, the pin voltage and both supply ends), gm_accuracy_low and gm_accuracy_high (0.9946 to 0.9986), gain_v_supply (0.52% worst), every corner
+     - rows copy_ratio_low and copy_ratio_high (0.9993 to 1.0020 over vcm, the input range, the pin voltage and both supply ends), gm_accuracy_low and gm_accuracy_high (0.9946 to 0.9986), gain_v_supply (0.52% worst), every corner; ``make crossings`` (copy_ratio_high 1.0033 at the ff, -40 C crossing, listed in signoff/pending); planted fault uncascoded_copy (the copies' cascode gates on vss), which the whole mode's rows pass: on a patched copy of commit b28debe (the circuit of df6cb3c), ``signoff sim signoff/tsuga_quad.toml transconductor linearity_v --corner tt,ff_hot --samples 0`` gave gain_v 1.146 at tt and linearity_v 1.78% FS at ff_hot, both met, while copy_ratio_high read 1.078, gm_accuracy_high 1.096 and pin_common_mode 8.43 uA, all missed
    * - Finding 30: a unit with its gate on the i1 pin copies about 1.7 I1.
      - blocking
      - tsuga_quad exports vcn. Every sink and tail bias in the transconductor is the bias block's 1 uA unit under a cascode on i1, at the density of the i1 diode's own cascode.

@@ -224,13 +224,18 @@ res_high_po and I1 the current into the i1 pin:
 The kit's res_high_po model has its voltage coefficients commented out, so
 the input resistors are linear in these runs. `make range-v` records how far
 past +-0.4 V the product law holds and the inputs' common-mode range
-(doc/runs/range_v.txt).
+(doc/runs/range_v.txt, 25 December 2026 at commit aac8a56, schematic): the
+grid stays within 4% FS to +-0.55 V at ff_hot and +-0.575 V at tt and
+ss_cold, and at +-0.4 V the inputs' common mode may sit from 0.4 V below vcm
+to 0.15 V (ff_hot), 0.2 V (tt) or 0.25 V (ss_cold) above it.
 
 Rows that are not met yet are listed in signoff/pending, which CI prints on
-every run. Two rows of the crossings of the supply, temperature and passive
-ranges, recorded by `make crossings` in doc/runs/crossings.txt, are listed
-there as rows of the project's own: the mtl_core squarer row, and the gain's
-supply change at ss and 125 C.
+every run. Three rows of the crossings of the supply, temperature and
+passive ranges, recorded by `make crossings` in doc/runs/crossings.txt on
+25 December 2026 at commit aac8a56, are listed there as rows of the
+project's own: the mtl_core squarer row, the gain's supply change at ss and
+125 C, and the transconductor's copy ratio at ff and -40 C (1.0033 against
+1.003).
 
 ## Pins
 

@@ -132,7 +132,7 @@ Runs:
 | Run | Command | Date |
 |---|---|---|
 | S | `signoff run signoff/tsuga_quad.toml` | 25 December 2026, at commit aac8a56 (the circuit of df6cb3c); the current mode's figures are those of the run at commit 3f831ad, whose circuit it keeps |
-| C | `make characterise` (doc/runs/characterise.txt) | 24 December 2026, at commit 3f831ad |
+| C | `make characterise` (doc/runs/characterise.txt) | 25 December 2026, at commit aac8a56, with the voltage mode's noise; its current-mode figures equal those of the run at commit 3f831ad |
 | L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror, summing-node and return-servo repairs, not run again since |
 | Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
 | W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit aac8a56 |
@@ -395,10 +395,24 @@ corners, into one multiplier pin, past the fold current, and the output is back 
 after the input returns.
 
 Output noise with vx = 0.4 V DC is 48.6 pA/√Hz at 1 kHz and 5.7 pA/√Hz at
-1 MHz at tt, nearly all of it the multiplier's own; referred to vy it is
-6.2 uV/√Hz at 1 kHz (ngspice .noise, an estimate; run C). `make range-v`
-records how far past ±0.4 V the product law holds and the inputs'
-common-mode range at full scale (run W).
+1 MHz at tt (50.5 and 5.4 at ss_cold, 45.1 and 6.1 at ff_hot), nearly all of
+it the multiplier's own; referred to vy it is 6.2 uV/√Hz at 1 kHz and
+0.71 uV/√Hz at 1 MHz at tt (7.5 and 0.78 at ss_cold, 5.1 and 0.69 at ff_hot;
+ngspice .noise, an estimate; run C).
+
+`make range-v` widens the input grid in 25 mV steps, and then walks the
+inputs' common mode away from vcm in 50 mV steps at ±0.4 V, each until the
+fit's linearity error passes 4% FS, the limit of the current mode's law range
+(run W, schematic, no mismatch):
+
+| Corner | Widest grid within 4% FS | Its error | Common mode below vcm | Common mode above vcm | Gain at the common-mode ends |
+|---|---|---|---|---|---|
+| tt | ±0.575 V | 3.46% FS | 0.4 V (the walk's end) | 0.20 V | 1.016, 1.007 |
+| ss_cold | ±0.575 V | 1.20% FS | 0.4 V (the walk's end) | 0.25 V | 1.039, 1.030 |
+| ff_hot | ±0.55 V | 1.00% FS | 0.4 V (the walk's end) | 0.15 V | 0.953, 0.942 |
+
+The common-mode range is narrower above vcm than below it; the rows' own
+±0.1 V about vcm lies within it at every corner.
 
 ## Behavioural model
 
@@ -586,7 +600,9 @@ within 0.87 to 1.12 LSB over 60 samples.
   misses at four crossings of the supply and temperature ranges (8.09% FS
   worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). At the crossings the
   whole circuit's shortest benches meet their rows but for the gain's supply
-  change at ss and 125 C (1.29% against 1%).
+  change at ss and 125 C (1.29% against 1%) and the transconductor's copy
+  ratio at ff and -40 C (1.0033 against 1.003, at 1.98 V with the pin at
+  0.5 V and the summing pfet at its largest current).
 - The model is compared with the transistors on the DC grid at each corner,
   and at one point of each long record. Its transient behaviour is checked
   only at those points.
