@@ -147,7 +147,7 @@ PLOTS := build/plots
 PLOT_RUNS := linearity:tt linearity:ff_hot bandwidth:tt bandwidth:ss_cold bandwidth:ff_hot \
 	thd:tt trim:tt trim:ss_cold trim:ff_hot
 
-plots: layout model
+plots: $(PYTHON_STAMP) layout model
 	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
 	for run in $(PLOT_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run#*:}; samples=0; \

@@ -273,8 +273,8 @@ Review of the voltage-input mode
 
 The plan's review of the voltage-input transconductor (findings 29 to 32 and
 the lesser points after them) is covered as follows. The figures come from the
-sign-off run of the whole circuit at commit aac8a56 (the circuit of
-df6cb3c), with the transconductor simulated from its schematic.
+sign-off run of the whole circuit at commit 8c69ba2, with the transconductor
+simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +286,8 @@ df6cb3c), with the transconductor simulated from its schematic.
      - Covered by
    * - Finding 29: the output copy sits outside the loop at another VSD, so with the kit's drain effect it would copy 2 to 4% off at ff, 125 C.
      - blocking
-     - The summing pfet and its copy share one cascode gate, vc, with cascodes scaled like their bottoms. vc is one VSG of a pfet_01v8_lvt diode of the summing pfets' type and length below vdd, at a higher current density than their largest, so it tracks them over the corners. The cascodes are at L = 2, and each summing pfet is two instances equal to its copy, because the kit's corner threshold shift follows the total width of an instance.
-     - rows copy_ratio_low and copy_ratio_high (0.9993 to 1.0020 over vcm, the input range, the pin voltage and both supply ends), gm_accuracy_low and gm_accuracy_high (0.9946 to 0.9986), gain_v_supply (0.52% worst), every corner; ``make crossings`` (copy_ratio_high 1.0033 at the ff, -40 C crossing, listed in signoff/pending); planted fault uncascoded_copy (the copies' cascode gates on vss), which the whole mode's rows pass: on a patched copy of commit b28debe (the circuit of df6cb3c), ``signoff sim signoff/tsuga_quad.toml transconductor linearity_v --corner tt,ff_hot --samples 0`` gave gain_v 1.146 at tt and linearity_v 1.78% FS at ff_hot, both met, while copy_ratio_high read 1.078, gm_accuracy_high 1.096 and pin_common_mode 8.43 uA, all missed
+     - The summing pfet and its copy share one cascode gate, vc, with cascodes scaled like their bottoms. vc is one VSG of a pfet_01v8_lvt diode of the summing pfets' type and length below vdd, at a higher current density than their largest, so it tracks them over the corners. The cascodes are at L = 3, and each summing pfet is two instances equal to its copy, because the kit's corner threshold shift follows the total width of an instance.
+     - rows copy_ratio_low and copy_ratio_high (0.9995 to 1.0016 over vcm, the input range, the pin voltage and both supply ends), gm_accuracy_low and gm_accuracy_high (0.9944 to 0.9984), gain_v_supply (0.49% worst), every corner; ``make crossings`` (copy_ratio_high 1.0022 at the ff, -40 C crossing, the worst of the six); planted fault uncascoded_copy (the copies' cascode gates on vss), which the whole mode's rows pass: on a patched copy of commit 8c69ba2, ``signoff sim signoff/tsuga_quad.toml transconductor linearity_v --corner tt,ff_hot --samples 0`` gave gain_v 1.143 at tt and linearity_v 1.83% FS at ff_hot, both met, while copy_ratio_high read 1.080, gm_accuracy_high 1.099 and pin_common_mode 8.43 uA, all missed
    * - Finding 30: a unit with its gate on the i1 pin copies about 1.7 I1.
      - blocking
      - tsuga_quad exports vcn. Every sink and tail bias in the transconductor is the bias block's 1 uA unit under a cascode on i1, at the density of the i1 diode's own cascode.
@@ -299,23 +299,23 @@ df6cb3c), with the transconductor simulated from its schematic.
    * - Finding 32: each side draws 1.5 (16 uA - i), 60 uA at the common-mode edge before the amplifiers.
      - margin
      - The budget is 80 uA a transconductor at the common-mode edge.
-     - rows gm_supply_current (76.6 uA at ff_hot) and power_v (633.7 uW at tt)
+     - rows gm_supply_current (76.5 uA at ff_hot) and power_v (633.7 uW at tt)
    * - The amplifier loop must hold 60 degrees from 4 to 28 uA in the summing pfet, while the x bandwidth at 4 uA, ff, 125 C stays above 10 MHz.
      - margin
      - pfet_01v8 loads at W/L 4, tails of 4.5 uA, and 1.8 pF from each summing node forward to its pfet gate. The loop-gain bench breaks the whole gate node, capacitors included, since a break at the gates alone read 88 to 101 degrees.
-     - rows gm_phase_margin (63.3 degrees worst, at rest and at the largest and smallest summing currents) and gm_bandwidth (12.7 MHz at ff_hot), every corner
+     - rows gm_phase_margin (62.0 degrees worst, at rest and at the largest and smallest summing currents) and gm_bandwidth (15.6 MHz at ff_hot), every corner
    * - gain_v must divide by the current into the i1 pin and use R + 100 Ohm, with the corner's own R.
      - minor
      - Every voltage-mode bench reads R from a replica res_high_po of the input resistors' geometry in the same run and I1 through a 0 V source in the i1 line.
-     - rows gain_v (0.952 to 1.041), gain_v_mismatch, linearity_v and function_v
+     - rows gain_v (0.951 to 1.041), gain_v_mismatch, linearity_v and function_v
    * - An input driven to vss pushes past the fold current into one multiplier pin.
      - minor
      - No limit in the transconductor: the core recovers on its own.
-     - row recovery_v (0.103 us worst to within 15% of full scale, against 0.5)
+     - row recovery_v (0.108 us worst to within 15% of full scale, against 0.5)
    * - The kit's res_high_po voltage coefficients may not be simulated.
      - minor
      - They are commented out in the kit's model, so ngspice's resistor is linear and gm_linearity holds the circuit's own nonlinearity only. The datasheet says so.
-     - row gm_linearity (0.038% of 8 uA worst)
+     - row gm_linearity (0.040% of 8 uA worst)
    * - vcm must be driven, and the amplifier's tail has about 0.16 V at vcm - 0.1 V on 1.62 V, ss, -40 C.
      - minor
      - The datasheet states that vcm must be driven. The tails are nine 2 um fingers in moderate inversion.

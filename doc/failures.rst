@@ -382,3 +382,13 @@ it to 44.7 mV. The larger gates cut the x bandwidth at 3.3 uA, ff, 125 C to
 8.5 MHz against 10. Tails of 4.5 uA with 1.8 pF of feedforward give 12.7 MHz
 and 63.3 degrees; 4 uA with 0.6 pF gave 10.5 MHz and 60.8 degrees, and 4.5 uA
 with 0.6 pF 12.4 MHz and 58.1 degrees.
+
+``make crossings`` at commit aac8a56 then read a copy ratio of 1.0033 at ff,
+-40 C and 1.98 V, with vcm 0.1 V above vdd/2, the inputs' common mode 0.1 V
+below vcm, vx = -0.4 V and the pin at 0.5 V. There the summing pfet carries
+its largest current, about 30 uA on the corner's low resistor (21.1 kOhm), and
+the L = 2 cascodes, whose drains sit 0.6 V apart, let the two bottoms' drains
+part. Cascodes at L = 3 with W/L 48 kept read 1.0022 at that crossing
+(``make crossings`` at commit 8c69ba2), and at the three corners the copy
+ratio is 0.9995 to 1.0016, the x bandwidth at ff_hot 15.6 MHz and the loop's
+phase margin 62.0 degrees at worst (sign-off run at commit 8c69ba2).

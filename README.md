@@ -88,13 +88,14 @@ transconductors:
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/tsuga_quad.toml` on
-25 December 2026 at commit aac8a56, with the voltage mode
-(build/signoff/tsuga_quad/spec/table.md), which ended in SIGNOFF OPEN: every
-row is met except offset_untrimmed_spread, which signoff/pending lists with
-its figure and cause (marked missed below). Its current-mode figures are
-those of the run at commit 3f831ad, after the return cascode servo, whose
-circuit it keeps. Every figure comes from the
+Figures from the rows of the sign-off run
+`signoff run signoff/tsuga_quad.toml --only spec` on 25 December 2026 at
+commit 8c69ba2 (build/signoff/tsuga_quad/spec/table.md), whose spec section
+ended OPEN with 74 of 75 items met: every row is met except
+offset_untrimmed_spread, which signoff/pending lists with its figure and cause
+(marked missed below). The current-mode figures are the same as those of the
+runs at commits 3f831ad and aac8a56, whose current-mode circuit it keeps.
+Every figure comes from the
 whole circuit with input_mirrors, mtl_core and out_mirror simulated from their
 extracted layouts (capacitance only), and bias and trim_dac from their
 schematics with junction areas and estimated wire loads. signoff's own table
@@ -190,7 +191,7 @@ f532ad2, and `... comparator offset_sense` at commit 12ea1ae:
 | Output current lost to the off switches after the search | at most 5 | 0.061 | nA | ff_hot | met |
 | bias_ok with I1 present, and with I1 absent | 1, and 0 | 1 and 0 | | every corner | met |
 
-The voltage mode's rows come from the same sign-off run (aac8a56), with
+The voltage mode's rows come from the same sign-off run (8c69ba2), with
 tsuga_quad_v on transistors: the multiplier as above and the two
 transconductors from their schematics with junction areas and estimated wire
 loads (they are not drawn). The transconductor's own rows come from a bench of
@@ -202,24 +203,24 @@ res_high_po and I1 the current into the i1 pin:
 |---|---|---|---|---|---|
 | Supply power, full-scale inputs, 1.8 V, 27 C | at most 750 | 633.7 | uW | tt | met |
 | Linearity error, 9x9 grid over vx, vy = +-0.4 V | at most 4 | 0.96 | % FS | ff_hot | met |
-| Linearity error over 20 mismatch samples | at most 4 | 2.68 | % FS | ff_hot sample 2 | met |
-| Gain at vx = vy = +-0.4 V against the law | 0.85 to 1.15 | 0.952 to 1.041 | | ff_hot, ss_cold | met |
-| Gain against the law over 20 mismatch samples | 0.85 to 1.15 | 0.918 to 1.074 | | ff_hot | met |
-| Gain change from 1.62 to 1.98 V | at most 1 | 0.52 | % | ff_hot | met |
-| Bandwidth (-3 dB) from vy, vx = 0.4 V DC | at least 5 | 14.5 | MHz | ff_hot | met |
-| THD, vx = 0.4 V DC, vy 0.4 V peak at 1 MHz | at most 2 | 0.57 | % | ff_hot | met |
-| In-phase demodulation of 0.4 V sines, scaled by the DC gain | 0.9 to 1.1 | 0.944 | | ff_hot | met |
+| Linearity error over 20 mismatch samples | at most 4 | 2.69 | % FS | ff_hot sample 2 | met |
+| Gain at vx = vy = +-0.4 V against the law | 0.85 to 1.15 | 0.951 to 1.041 | | ff_hot, ss_cold | met |
+| Gain against the law over 20 mismatch samples | 0.85 to 1.15 | 0.917 to 1.074 | | ff_hot | met |
+| Gain change from 1.62 to 1.98 V | at most 1 | 0.49 | % | ff_hot | met |
+| Bandwidth (-3 dB) from vy, vx = 0.4 V DC | at least 5 | 22.7 | MHz | ff_hot | met |
+| THD, vx = 0.4 V DC, vy 0.4 V peak at 1 MHz | at most 2 | 0.60 | % | ff_hot | met |
+| In-phase demodulation of 0.4 V sines, scaled by the DC gain | 0.9 to 1.1 | 0.949 | | ff_hot | met |
 | Quadrature demodulation | at most 5 | 0.071 | % FS | ff_hot | met |
-| Four-quadrant product from a supply ramp, against the law | at most 15 | 5.6 | % | ff_hot | met |
-| Recovery after vxp at vss, to 15% of full scale | at most 0.5 | 0.103 | us | ff_hot | met |
-| Gm 2 (R + 100 Ohm), inputs' common mode at vcm and vcm +- 0.1 V | 0.99 to 1.01 | 0.9946 to 0.9987 | | ff_hot, ss_cold | met |
-| Gm linearity, worst residual of a line over +-0.4 V | at most 0.3 | 0.038 | % of 8 uA | ff_hot | met |
-| Copy ratio, pin over its share of the summing current | 0.997 to 1.003 | 0.9993 to 1.0020 | | ff_hot | met |
+| Four-quadrant product from a supply ramp, against the law | at most 15 | 5.7 | % | ff_hot | met |
+| Recovery after vxp at vss, to 15% of full scale | at most 0.5 | 0.108 | us | ff_hot | met |
+| Gm 2 (R + 100 Ohm), inputs' common mode at vcm and vcm +- 0.1 V | 0.99 to 1.01 | 0.9944 to 0.9984 | | ff_hot, ss_cold | met |
+| Gm linearity, worst residual of a line over +-0.4 V | at most 0.3 | 0.040 | % of 8 uA | ff_hot | met |
+| Copy ratio, pin over its share of the summing current | 0.997 to 1.003 | 0.9995 to 1.0016 | | ff_hot | met |
 | Pin current at vx = 0 | 7.76 to 8.24 | 8.07 to 8.12 | uA | ss_cold, ff_hot | met |
 | Input offset, 3 sigma about the mean of 20 samples | -50 to 50 | -44.7 | mV | ss_cold | met |
-| Bandwidth of x from vx, summing pfet near 4 uA | at least 10 | 12.7 | MHz | ff_hot | met |
-| Phase margin of the amplifier loops, at rest and at both current ends | at least 60 | 63.3 | degrees | tt | met |
-| Supply current of one transconductor, inputs' common mode at vcm - 0.1 V | at most 80 | 76.6 | uA | ff_hot | met |
+| Bandwidth of x from vx, summing pfet near 4 uA | at least 10 | 15.6 | MHz | ff_hot | met |
+| Phase margin of the amplifier loops, at rest and at both current ends | at least 60 | 62.0 | degrees | tt | met |
+| Supply current of one transconductor, inputs' common mode at vcm - 0.1 V | at most 80 | 76.5 | uA | ff_hot | met |
 
 The kit's res_high_po model has its voltage coefficients commented out, so
 the input resistors are linear in these runs. `make range-v` records how far
@@ -230,12 +231,12 @@ ss_cold, and at +-0.4 V the inputs' common mode may sit from 0.4 V below vcm
 to 0.15 V (ff_hot), 0.2 V (tt) or 0.25 V (ss_cold) above it.
 
 Rows that are not met yet are listed in signoff/pending, which CI prints on
-every run. Three rows of the crossings of the supply, temperature and
-passive ranges, recorded by `make crossings` in doc/runs/crossings.txt on
-25 December 2026 at commit aac8a56, are listed there as rows of the
-project's own: the mtl_core squarer row, the gain's supply change at ss and
-125 C, and the transconductor's copy ratio at ff and -40 C (1.0033 against
-1.003).
+every run. Two rows of the crossings of the supply, temperature and passive
+ranges, recorded by `make crossings` in doc/runs/crossings.txt on 25 December
+2026 at commit 8c69ba2, are listed there as rows of the project's own: the
+mtl_core squarer row and the gain's supply change at ss and 125 C. The
+transconductor's copy ratio, which read 1.0033 at ff and -40 C at commit
+aac8a56, reads 1.0022 there with the L = 3 cascodes, against 1.003.
 
 ## Pins
 
@@ -298,10 +299,13 @@ and the tests of the measurement code:
 `make layout` builds the GDS of the drawn cells from their scripts into
 build/gds/, and `make model` compiles the Verilog-A model into
 build/tsuga_quad.osdi. `make signoff` builds both and runs every row at every
-corner as CI does: the whole circuit's rows took 20 minutes on 8 cores in the
-sign-off run of 25 December 2026 at commit aac8a56, most of it the search
+corner as CI does: the whole circuit's rows took 24 minutes on 8 cores in the
+sign-off run of 25 December 2026 at commit 8c69ba2, most of it the search
 bench's 60 whole-circuit runs and the voltage mode's mismatch samples, and
-the planted faults 1 more.
+the four planted faults of the whole circuit about 1.5 more (94 s in the CI
+run on a clean clone at commit c7e33e7, which took 28 minutes in all and
+ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for each drawn
+cell).
 
 These targets record runs that CI does not make, failures too, each in
 doc/runs/ under its own name:

@@ -91,17 +91,19 @@ common mode reaches zero, so a figure of 16 means at least 16.
 
 | I1 | s at tt | s at ss_cold | s at ff_hot | Gain at s, least to greatest |
 |---|---|---|---|---|
-| 5 uA | 4.5 uA | 5.0 uA | 4.5 uA | 0.956 to 1.072 |
-| 7.5 uA | 8.0 uA | 7.5 uA | 8.0 uA | 0.920 to 1.080 |
-| 10 uA | 10.5 uA | 10.5 uA | 11.0 uA | 0.917 to 1.068 |
-| 15 uA | 16 uA | 16 uA | 16 uA | 0.917 to 1.154 |
-| 20 uA | 15.5 uA | 16 uA | 16 uA | 0.898 to 1.393 |
+| 5 uA | 5.5 uA | 5.0 uA | 5.5 uA | 1.031 to 1.095 |
+| 7.5 uA | 8.5 uA | 8.0 uA | 9.0 uA | 0.964 to 1.021 |
+| 10 uA | 11.0 uA | 10.5 uA | 12.0 uA | 0.933 to 1.005 |
+| 15 uA | 16 uA | 16 uA | 16 uA | 0.582 to 0.965 |
+| 20 uA | 16 uA | 16 uA | 16 uA | 0.436 to 0.939 |
 
-From 5 to 10 uA the law holds for |x| and |y| up to 0.9 I1 at every corner,
-that is |x| + |y| up to 1.8 I1, and the gain stays inside ±15%. Above 10 uA
-the gain at ss_cold rises to 1.154 at 15 uA and 1.39 at 20 uA, so keep I1 at
-10 uA or below if the part must run at 1.62 V and -40 C. Past the edge of the
-range the error rises from under 1% to 4 to 15% FS within 0.5 to 1 uA of
+From 5 to 10 uA the law holds for |x| and |y| up to about I1 at every corner,
+that is |x| + |y| up to about 2 I1, and the gain stays inside ±15%. Above
+10 uA the grid stays linear, but the gain at ss_cold falls to 0.58 at 15 uA
+and 0.44 at 20 uA (0.62 already on the ±15.5 uA grid at 15 uA), while tt and
+ff_hot keep 0.89 or more. The cause at ss_cold has not been traced, so keep I1
+at 10 uA or below if the part must run at 1.62 V and -40 C. Past the edge of
+the range the error rises from under 3% to 4.4 to 12% FS within 0.5 uA of
 input. The search assumes a single such edge, and the error below it was
 checked at a few lower scales at tt only.
 
@@ -131,17 +133,17 @@ Runs:
 
 | Run | Command | Date |
 |---|---|---|
-| S | `signoff run signoff/tsuga_quad.toml` | 25 December 2026, at commit aac8a56 (the circuit of df6cb3c); the current mode's figures are those of the run at commit 3f831ad, whose circuit it keeps |
-| C | `make characterise` (doc/runs/characterise.txt) | 25 December 2026, at commit aac8a56, with the voltage mode's noise; its current-mode figures equal those of the run at commit 3f831ad |
-| L | `make law-range` (doc/runs/law_range.txt) | 24 December 2026, on the design before the stack feed, return, drain servo, fold mirror, summing-node and return-servo repairs, not run again since |
+| S | `signoff run signoff/tsuga_quad.toml --only spec` | 25 December 2026, at commit 8c69ba2; its current-mode figures equal those of the runs at commits 3f831ad and aac8a56, whose current-mode circuit it keeps |
+| C | `make characterise` (doc/runs/characterise.txt) | 25 December 2026, at commit 8c69ba2, with the voltage mode's noise; its current-mode figures equal those of the run at commit 3f831ad |
+| L | `make law-range` (doc/runs/law_range.txt) | 25 December 2026, at commit 8c69ba2 |
 | Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
 | W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit aac8a56 |
-| R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 24 December 2026, on the design before those repairs, not run again since |
+| R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 25 December 2026, at commit 8c69ba2 |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply power | 1.8 V, 27 C, x = y = 8 uA, bench currents included | | 486.7 | | uW | S, T, tt only |
-| Supply current of the part | x = y = 0, bench currents excluded | 198.3 | 204.3 | 208.7 | uA | S, T (model bench) |
+| Supply current of the part | x = y = 0, bench currents excluded | 200.6 | 208.2 | 212.5 | uA | S, T (model bench) |
 | Gain against x y / (2 I1) | x = y = ±8 uA | 0.933 | 1.000 | 1.028 | | S, T |
 | Gain over mismatch | x = y = ±8 uA, 20 samples a corner | 0.904 | | 1.059 | | S, T |
 | Gain change with the supply | 1.62 to 1.98 V at the corner's process and temperature | | 0.44 | 0.47 | % | S, T |
@@ -149,7 +151,7 @@ Runs:
 | Linearity error | worst residual of a x y + b x + c y + d, 9 x 9 grid | | 0.20 | 0.70 | % FS | S, T |
 | Linear x and y terms of the fit | at 8 uA, the larger | | 0.27 | 0.47 | % FS | S, T |
 | Linearity error over mismatch | 20 samples a corner | | | 2.73 | % FS | S, T |
-| Linearity error, fine grid | 33 x 33 grid | 0.08 | 0.26 | 0.93 | % FS | R, M |
+| Linearity error, fine grid | 33 x 33 grid | 0.003 | 0.28 | 0.91 | % FS | R, M |
 | Bandwidth (-3 dB) from y | x = 8 uA DC | 21.9 | 26.9 | 30.1 | MHz | S, T |
 | Model pole Fp | fitted to the AC response from y | 23.5 | 28.6 | 31.6 | MHz | S, M |
 | THD | x = 8 uA DC, y = 8 uA peak at 1 MHz | 0.33 | 0.33 | 0.45 | % | S, T |
@@ -344,7 +346,7 @@ Gm follows the resistor alone while the amplifiers' loop gain is high, so the
 gain moves with the square of the res_high_po corner, about ±25% over the
 kit's ±12.5%. The rows judge the gain against 1/(8 (R + 100 Ohm)^2 I1), with R
 read in the same run from a replica resistor of the same geometry and I1 the
-current into the i1 pin, and the gain against that law is 0.952 to 1.041 over
+current into the i1 pin, and the gain against that law is 0.951 to 1.041 over
 the three corners (run S). If you make I1 from a reference voltage across a
 resistor of the same poly, I1 = V_ref / (k R), one R cancels and the gain
 becomes k / (8 R V_ref). If the output also meets a load of the same poly, the
@@ -358,24 +360,24 @@ transconductor fed by the bias block, with its pins held at 0.65 V.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Gm 2 (R + 100 Ohm), least over inputs' common mode vcm, vcm ± 0.1 V | R read from a replica | 0.9966 | 0.9975 | 0.9946 | 0.99 to 1.01 | |
-| Gm linearity, worst residual of a line over ±0.4 V | | 0.010 | 0.005 | 0.038 | at most 0.3 | % of 8 uA |
-| Copy ratio, pin over its share of the summing current | vcm, input range, pins 0.5 to 0.85 V, 1.62 and 1.98 V | 0.9995 to 1.0019 | 0.9995 to 1.0018 | 0.9993 to 1.0020 | 0.997 to 1.003 | |
+| Gm 2 (R + 100 Ohm), least over inputs' common mode vcm, vcm ± 0.1 V | R read from a replica | 0.9965 | 0.9974 | 0.9944 | 0.99 to 1.01 | |
+| Gm linearity, worst residual of a line over ±0.4 V | | 0.011 | 0.005 | 0.040 | at most 0.3 | % of 8 uA |
+| Copy ratio, pin over its share of the summing current | vcm, input range, pins 0.5 to 0.85 V, 1.62 and 1.98 V | 0.9996 to 1.0013 | 0.9997 to 1.0012 | 0.9995 to 1.0016 | 0.997 to 1.003 | |
 | Pin current at vx = 0 | | 8.09 | 8.07 | 8.12 | 7.76 to 8.24 | uA |
-| Input offset, farther end of mean ± 3 sigma of 20 samples | | 34.1 | 44.7 | 27.2 | at most 50 | mV |
-| Bandwidth of x from vx | smallest summing current, about 4 uA | 24.5 | 35.4 | 12.7 | at least 10 | MHz |
-| Loop phase margin, worst of rest, largest and smallest current | | 63.3 | 65.7 | 64.8 | at least 60 | degrees |
-| Supply current of one transconductor | inputs' common mode vcm - 0.1 V | 74.8 | 72.5 | 76.6 | at most 80 | uA |
+| Input offset, farther end of mean ± 3 sigma of 20 samples | | 34.0 | 44.7 | 27.2 | at most 50 | mV |
+| Bandwidth of x from vx | smallest summing current, about 4 uA | 35.9 | 48.8 | 15.6 | at least 10 | MHz |
+| Loop phase margin, worst of rest, largest and smallest current | | 62.0 | 65.0 | 62.8 | at least 60 | degrees |
+| Supply current of one transconductor | inputs' common mode vcm - 0.1 V | 74.8 | 72.5 | 76.5 | at most 80 | uA |
 | Linearity error, 9 x 9 grid over ±0.4 V | | 0.21 | 0.05 | 0.96 | at most 4 | % FS |
-| Linearity error, worst of 20 samples | | 2.02 | 2.13 | 2.68 | at most 4 | % FS |
-| Gain against 1/(8 (R + 100 Ohm)^2 I1) | vx = vy = ±0.4 V | 1.014 | 1.041 | 0.952 | 0.85 to 1.15 | |
-| Gain change from 1.62 to 1.98 V | | 0.51 | 0.33 | 0.52 | at most 1 | % |
-| Bandwidth from vy | vx = 0.4 V DC | 21.1 | 25.1 | 14.5 | at least 5 | MHz |
-| THD | vx = 0.4 V DC, vy 0.4 V peak at 1 MHz | 0.38 | 0.34 | 0.57 | at most 2 | % |
-| In-phase demodulation over the expected average | 0.4 V sines at 1 MHz | 0.990 | 1.008 | 0.944 | 0.9 to 1.1 | |
+| Linearity error, worst of 20 samples | | 2.02 | 2.13 | 2.69 | at most 4 | % FS |
+| Gain against 1/(8 (R + 100 Ohm)^2 I1) | vx = vy = ±0.4 V | 1.014 | 1.041 | 0.951 | 0.85 to 1.15 | |
+| Gain change from 1.62 to 1.98 V | | 0.48 | 0.28 | 0.49 | at most 1 | % |
+| Bandwidth from vy | vx = 0.4 V DC | 29.7 | 32.0 | 22.7 | at least 5 | MHz |
+| THD | vx = 0.4 V DC, vy 0.4 V peak at 1 MHz | 0.39 | 0.34 | 0.60 | at most 2 | % |
+| In-phase demodulation over the expected average | 0.4 V sines at 1 MHz | 0.992 | 1.009 | 0.949 | 0.9 to 1.1 | |
 | Quadrature demodulation | | 0.043 | 0.022 | 0.071 | at most 5 | % FS |
-| Four-quadrant product against the law | from a supply ramp | 1.9 | 4.2 | 5.6 | at most 15 | % |
-| Recovery after vxp at vss, to 15% of full scale | | 0.072 | 0.057 | 0.103 | at most 0.5 | us |
+| Four-quadrant product against the law | from a supply ramp | 1.8 | 4.2 | 5.7 | at most 15 | % |
+| Recovery after vxp at vss, to 15% of full scale | | 0.070 | 0.057 | 0.108 | at most 0.5 | us |
 | Supply power, full-scale inputs | 1.8 V, 27 C | 633.7 | | | at most 750 | uW |
 
 The amplifiers' loops cross unity gain at only 1.3 to 2.4 MHz. Each summing
@@ -391,13 +393,13 @@ samples the linear terms of the fit reach 11.9% FS (run S); a fit or a
 whole-cycle average removes them, as it does in demodulation, and an input
 offset trim, searched at start-up like the output offset, is the way below it.
 Driving vxp to vss pushes 8 uA + vcm/(2R), 22.6 to 29.4 uA over the three
-corners, into one multiplier pin, past the fold current, and the output is back within 15% of full scale 57 to 103 ns
+corners, into one multiplier pin, past the fold current, and the output is back within 15% of full scale 57 to 108 ns
 after the input returns.
 
 Output noise with vx = 0.4 V DC is 48.6 pA/√Hz at 1 kHz and 5.7 pA/√Hz at
 1 MHz at tt (50.5 and 5.4 at ss_cold, 45.1 and 6.1 at ff_hot), nearly all of
 it the multiplier's own; referred to vy it is 6.2 uV/√Hz at 1 kHz and
-0.71 uV/√Hz at 1 MHz at tt (7.5 and 0.78 at ss_cold, 5.1 and 0.69 at ff_hot;
+0.71 uV/√Hz at 1 MHz at tt (7.5 and 0.78 at ss_cold, 5.1 and 0.68 at ff_hot;
 ngspice .noise, an estimate; run C).
 
 `make range-v` widens the input grid in 25 mV steps, and then walks the
@@ -431,7 +433,7 @@ build/tsuga_quad.osdi` in .spiceinit (or `osdi` in a .control section before
 the circuit), and instantiate it as
 
     N1 vdd vss i1 xp xn yp yn out code4 code3 code2 code1 code0 tq
-    .model tq tsuga_quad g=1.022 kq=0.0035 xos=-71.1n yos=0.05n ioff=-6.8n fp=29.2meg ...
+    .model tq tsuga_quad g=1.012 kq=0.0039 xos=21.0n yos=0.10n ioff=-4.6n fp=28.6meg ...
 
 The model bench (`signoff sim signoff/tsuga_quad.toml model --corner C`)
 simulates the transistors of a corner over the 9 x 9 DC grid, an AC sweep from
@@ -442,21 +444,23 @@ of run S:
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| g (G) | 1.0224 | 1.0987 | 0.9148 | |
-| kq (Kq) | 0.00353 | 0.00102 | 0.01403 | |
-| xos (Xos) | -71.1 | -124.6 | 107.0 | nA |
-| yos (Yos) | 0.05 | 0.03 | 0.28 | nA |
-| ioff (Ioff) | -6.83 | 1.70 | -15.36 | nA |
-| fp (Fp) | 29.16 | 34.07 | 23.68 | MHz |
-| lsb | 70.94 | 69.94 | 71.58 | nA |
-| vin | 0.633 | 0.692 | 0.562 | V |
-| rin | 9.76 | 8.66 | 11.33 | kOhm |
-| vbias (rbias = 5 kOhm) | 0.884 | 0.925 | 0.840 | V |
-| idd | 167.5 | 163.8 | 170.8 | uA |
-| Model DC error against the transistors | 0.085 | 0.186 | 0.319 | % FS |
+| g (G) | 1.0124 | 1.0460 | 0.9293 | |
+| kq (Kq) | 0.00392 | -0.00003 | 0.01394 | |
+| xos (Xos) | 21.0 | -3.2 | 40.2 | nA |
+| yos (Yos) | 0.10 | -0.01 | 0.50 | nA |
+| ioff (Ioff) | -4.58 | 1.39 | -12.08 | nA |
+| fp (Fp) | 28.57 | 31.62 | 23.49 | MHz |
+| lsb | 72.67 | 71.47 | 73.95 | nA |
+| vin | 0.633 | 0.693 | 0.561 | V |
+| rin | 9.76 | 8.66 | 11.32 | kOhm |
+| vbias (rbias = 5 kOhm) | 0.888 | 0.927 | 0.846 | V |
+| idd | 208.2 | 200.6 | 212.5 | uA |
+| Model DC error against the transistors | 0.065 | 0.117 | 0.096 | % FS |
 
-G is the gain against the pin currents, which is about 1% higher than the
-gain row, because the bench's 1 MOhm shunts divert part of each input.
+G is the gain against the pin currents. It reads 1.2% above the gain row at
+tt and 1.8% above it at ss_cold, because the bench's 1 MOhm shunts divert part
+of each input, and 0.4% below it at ff_hot, a difference that has not been
+traced further.
 
 The model holds the DC transfer, the offsets, the cubic compression of the
 squarers, one pole and the trim. It has no even-order distortion, no supply
@@ -471,16 +475,16 @@ with the transistors of the same corner (run R).
 
 | Record | Model | Transistors at one point |
 |---|---|---|
-| Linearity surface, 33 x 33 grid over ±8 uA (`make surface`) | 0.26% FS at tt, 0.08% at ss_cold and 0.93% at ff_hot, each worst at a corner of the grid | at x = 7 uA, y = -5 uA, off the 9 x 9 grid, the model is within 0.009, 0.007 and 0.035% FS of the transistors |
-| Spectrum at 1 MHz, x = 8 uA DC, y = 8 uA peak, 200 cycles (`make spectrum`) | THD of 0.086% at tt, 0.025% at ss_cold and 0.33% at ff_hot, all from the third harmonic | the transistors give 0.35, 0.31 and 0.49% over 5 cycles, so the model reads 0.16 to 0.29 points low |
-| Demodulation from 10 kHz to 1 MHz, 8 and 4 uA peak, 12 cycles at each frequency (`make demodulation`) | in-phase ratio at 8 uA of 0.994 at tt, 1.000 at ss_cold and 0.983 at ff_hot, and at 4 uA of 0.977, 1.002 and 0.936, flat with frequency within 0.01% | at 1 MHz and 8 uA in phase the model is within 0.0007 of the transistors (0.9940 against 0.9935 at tt) |
+| Linearity surface, 33 x 33 grid over ±8 uA (`make surface`) | 0.28% FS at tt, 0.003% at ss_cold and 0.91% at ff_hot, each worst at a corner of the grid | at x = 7 uA, y = -5 uA, off the 9 x 9 grid, the model is within 0.014, 0.013 and 0.012% FS of the transistors |
+| Spectrum at 1 MHz, x = 8 uA DC, y = 8 uA peak, 200 cycles (`make spectrum`) | THD of 0.095% at tt, 0.001% at ss_cold and 0.33% at ff_hot, all from the third harmonic | the transistors give 0.33, 0.39 and 0.45% over 5 cycles, so the model reads 0.12 to 0.39 points low |
+| Demodulation from 10 kHz to 1 MHz, 8 and 4 uA peak, 12 cycles at each frequency (`make demodulation`) | in-phase ratio at 8 uA of 0.995 at tt, 1.001 at ss_cold and 0.985 at ff_hot, and at 4 uA of 0.982, 1.003 and 0.946, flat with frequency within 0.01% | at 1 MHz and 8 uA in phase the model reads 0.003 to 0.010 above the transistors (0.9952 against 0.9920 at tt, 0.9852 against 0.9754 at ff_hot) |
 
 The in-phase ratio is the average over whole cycles divided by 1.6 uA times
 (peak / 8 uA)^2 and the full-scale DC gain. It includes the output offset at
 code 16, as the demodulation row does, and that offset weighs four times as
-much at 4 uA, which is why the ratio falls to 0.936 at ff_hot there. The model's
-quadrature average stays below 0.001% FS at every frequency, where the
-transistors give 0.024 to 0.039% FS at 1 MHz (run S). The model has one pole
+much at 4 uA, which is why the ratio falls to 0.946 at ff_hot there. The model's
+quadrature average stays at or below 0.0011% FS at every frequency, where the
+transistors give 0.027 to 0.061% FS at 1 MHz (run S). The model has one pole
 on the output and no delay between its x and y paths, so it cannot show that
 leakage, and it has no distortion but the cubic term. Use the transistor
 figures for THD and quadrature.
@@ -584,10 +588,9 @@ within 0.87 to 1.12 LSB over 60 samples.
 - bias and trim_dac are not drawn. They are simulated from their schematics
   with junction areas and estimated wire loads, so their wiring is an
   estimate.
-- The law range (run L) and the long records on the model (run R) were made
-  before the stack feed, return, drain servo, fold mirror, summing-node and
-  return-servo repairs and before input_mirrors was drawn, and were not run
-  again.
+- The law range (run L) is measured at the three corners only, without
+  mismatch, and the cause of the low gain at ss_cold above I1 = 10 uA has not
+  been traced.
 - The transconductors of the voltage mode are not drawn; their figures are
   from the schematic with junction areas and estimated wire loads. The
   kit's res_high_po voltage coefficients are not in its model, so the input
@@ -600,9 +603,7 @@ within 0.87 to 1.12 LSB over 60 samples.
   misses at four crossings of the supply and temperature ranges (8.09% FS
   worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). At the crossings the
   whole circuit's shortest benches meet their rows but for the gain's supply
-  change at ss and 125 C (1.29% against 1%) and the transconductor's copy
-  ratio at ff and -40 C (1.0033 against 1.003, at 1.98 V with the pin at
-  0.5 V and the summing pfet at its largest current).
+  change at ss and 125 C (1.29% against 1%).
 - The model is compared with the transistors on the DC grid at each corner,
   and at one point of each long record. Its transient behaviour is checked
   only at those points.

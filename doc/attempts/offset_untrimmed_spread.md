@@ -111,3 +111,27 @@ taking the bandwidth far under 20 MHz. The row needs a lower loop offset from
 the topology rather than larger devices. A lower gm/I in M3 and M5 would need
 a W/L under 1.2, which costs stack margin at ss_cold (Design review, the
 finding that W/L 1.2 costs about 134 mV of stack).
+
+## A lever worked through on paper, not simulated
+
+The core could run at a current Ic below I1, with the input copies scaled by
+k = sqrt(Ic / I1) so that the gain xy/(2 I1) and the full scale stay as they
+are. The smallest loop current is then Ic (1 - r)^2 with r = 16 uA k / (4 Ic),
+and the loop devices must keep the 115 mV of overdrive that the core bench
+prints there at ss_cold today, so their W/L falls with Ic. At a fixed gate
+area their gm falls, and the offset with it, but the node A pole falls by the
+same factor, because it goes as gm over the gate capacitance. At a fixed
+bandwidth the gate area must follow gm, and the loop offset then goes as the
+square root of gm. Square-law figures, from today's 192 mV of overdrive at
+10 uA:
+
+| Ic | r | Overdrive at Ic | gm, relative | Loop share at a fixed pole | Rise of V_SL |
+|---|---|---|---|---|---|
+| 10 uA | 0.40 | 192 mV | 1 | 216 nA | 0 |
+| 7 uA | 0.48 | 220 mV | 0.61 | 169 nA | 56 mV |
+| 5 uA | 0.57 | 265 mV | 0.36 | 130 nA | 146 mV |
+
+The stack margin row holds 64.3 mV at ss_cold today against its 50 mV (sign-off
+run at commit 8c69ba2), so even Ic = 7 uA, which leaves the loop share above
+the 124 nA that the row needs without the fold devices, would take the stack
+margin to about 8 mV. The lever is therefore not tried.
