@@ -271,6 +271,14 @@ regular-threshold followers spread more over the process corners than the
 weak-inversion one that is kept (supply bench at tt, ss_cold and ff_hot, and
 at the crossings).
 
+At the ss, 125 C crossing the gain still moves 1.29% from 1.62 to 1.98 V
+(``make crossings`` at commit 8c69ba2). A fold reference whose gate is taken
+below a replica of the common-gate devices, so that its drain sits at the
+summing nodes' level and sees the fold sources' VSD, read 1.32% there (supply
+bench at that crossing, schematic), so the fold sources' drain conductance is
+not the cause, and the change was not kept. The stack feed moves 0.25% there,
+and the rest has not been traced.
+
 Drawing the input mirrors
 -------------------------
 

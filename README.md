@@ -225,7 +225,7 @@ res_high_po and I1 the current into the i1 pin:
 The kit's res_high_po model has its voltage coefficients commented out, so
 the input resistors are linear in these runs. `make range-v` records how far
 past +-0.4 V the product law holds and the inputs' common-mode range
-(doc/runs/range_v.txt, 25 December 2026 at commit aac8a56, schematic): the
+(doc/runs/range_v.txt, 25 December 2026 at commit 8c69ba2, schematic): the
 grid stays within 4% FS to +-0.55 V at ff_hot and +-0.575 V at tt and
 ss_cold, and at +-0.4 V the inputs' common mode may sit from 0.4 V below vcm
 to 0.15 V (ff_hot), 0.2 V (tt) or 0.25 V (ss_cold) above it.

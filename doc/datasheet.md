@@ -137,7 +137,7 @@ Runs:
 | C | `make characterise` (doc/runs/characterise.txt) | 25 December 2026, at commit 8c69ba2, with the voltage mode's noise; its current-mode figures equal those of the run at commit 3f831ad |
 | L | `make law-range` (doc/runs/law_range.txt) | 25 December 2026, at commit 8c69ba2 |
 | Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
-| W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit aac8a56 |
+| W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit 8c69ba2 |
 | R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 25 December 2026, at commit 8c69ba2 |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -409,9 +409,9 @@ fit's linearity error passes 4% FS, the limit of the current mode's law range
 
 | Corner | Widest grid within 4% FS | Its error | Common mode below vcm | Common mode above vcm | Gain at the common-mode ends |
 |---|---|---|---|---|---|
-| tt | ±0.575 V | 3.46% FS | 0.4 V (the walk's end) | 0.20 V | 1.016, 1.007 |
-| ss_cold | ±0.575 V | 1.20% FS | 0.4 V (the walk's end) | 0.25 V | 1.039, 1.030 |
-| ff_hot | ±0.55 V | 1.00% FS | 0.4 V (the walk's end) | 0.15 V | 0.953, 0.942 |
+| tt | ±0.575 V | 3.43% FS | 0.4 V (the walk's end) | 0.20 V | 1.015, 1.006 |
+| ss_cold | ±0.575 V | 1.20% FS | 0.4 V (the walk's end) | 0.25 V | 1.040, 1.030 |
+| ff_hot | ±0.55 V | 0.98% FS | 0.4 V (the walk's end) | 0.15 V | 0.951, 0.941 |
 
 The common-mode range is narrower above vcm than below it; the rows' own
 ±0.1 V about vcm lies within it at every corner.
@@ -563,14 +563,14 @@ The input copies use k = 1. Each bottom device is an exact copy of its diode
 (nfet_01v8, W/L 3, 7.7 um^2, in strong inversion), so the copies match the
 diodes without a ratio error and their current mismatch stays low. With the
 loop devices at W/L 1.2 the squarer gain then sits near 1 at tt and spreads to
-0.94 at ff_hot and 1.03 at ss_cold, centred in the ±15% band. A scaled copy
+0.93 at ff_hot and 1.03 at ss_cold, centred in the ±15% band. A scaled copy
 would only move that spread.
 
 The trim DAC units are long pfet_01v8 devices (W/L 1/16) in strong inversion.
 pfet_01v8_lvt conducts about 100 nA at a gate-source voltage of 50 mV at ff
 and 125 C, which would leak into the output from units that are off, and the
 long regular device matches twice as well. The step from code 15 to 16 stays
-within 0.87 to 1.12 LSB over 60 samples.
+within 0.87 to 1.11 LSB over 60 samples (run S).
 
 ## What is not verified
 
@@ -588,9 +588,8 @@ within 0.87 to 1.12 LSB over 60 samples.
 - bias and trim_dac are not drawn. They are simulated from their schematics
   with junction areas and estimated wire loads, so their wiring is an
   estimate.
-- The law range (run L) is measured at the three corners only, without
-  mismatch, and the cause of the low gain at ss_cold above I1 = 10 uA has not
-  been traced.
+- The cause of the low gain at ss_cold above I1 = 10 uA in the law range
+  (run L) has not been traced.
 - The transconductors of the voltage mode are not drawn; their figures are
   from the schematic with junction areas and estimated wire loads. The
   kit's res_high_po voltage coefficients are not in its model, so the input
