@@ -93,7 +93,9 @@ Figures from the rows of the sign-off run
 commit 8c69ba2 (build/signoff/tsuga_quad/spec/table.md), whose spec section
 ended OPEN with 74 of 75 items met: every row is met except
 offset_untrimmed_spread, which signoff/pending lists with its figure and cause
-(marked missed below). The current-mode figures are the same as those of the
+(marked missed below). Analysis and three recorded attempts (doc/attempts/)
+show that row out of reach by sizing, so its configuration names the three
+records under out_of_reach, and it stays printed as unmet. The current-mode figures are the same as those of the
 runs at commits 3f831ad and aac8a56, whose current-mode circuit it keeps.
 Every figure comes from the
 whole circuit with input_mirrors, mtl_core and out_mirror simulated from their

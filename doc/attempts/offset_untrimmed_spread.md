@@ -47,57 +47,18 @@ The schematic baseline at ff_hot gives a bandwidth of 25.95 MHz and an
 fa_pole_mhz of 157.9 (124.5 extracted). The extracted bandwidth is about 2.3 MHz lower than the schematic's,
 so a schematic figure under about 22.5 MHz fails the 20 MHz row once drawn.
 
-## Attempt 1, wider fold mirror bottoms
+## The three attempts
 
-XMBA and XMBO from w=2 l=2 nf=2 to w=4 l=2 nf=4, twice the gate area at equal
-L and equal finger, cascodes unchanged.
+Each attempt has a record of its own, with its change, its commands and its
+figures: Untrimmed offset spread, attempt 1 (wider fold mirror bottoms),
+attempt 2 (larger loop devices) and attempt 3 (larger fold sources). In short:
 
-| Figure | Baseline | Attempt 1 |
-|---|---|---|
-| spread at ss_cold, 20 samples, schematic | 1098.9 nA | 1070.6 nA |
-| mean, sigma | 116.5, 327.5 | 114.7, 318.6 |
-| bandwidth at ff_hot, schematic | 25.95 MHz | 25.67 MHz |
-| fa_pole_mhz at ff_hot, schematic | 157.9 | 129.3 |
-
-Sigma fell by 3%. On the same draws the halved variance of the fold mirror
-takes 5,200 nA^2, so its share is near 100 nA of sigma; removing all of it
-would leave the spread near 1000 nA. The pole, by the extracted-to-schematic
-ratio of today (0.79), would land near 102 MHz extracted, so a further
-doubling would break the 90 MHz floor.
-
-## Attempt 2, larger loop devices
-
-M1, M2, M3A, M4A, M5A, M3B, M4B, M5B and the bias replicas of M1 and M2
-(XM1r, XM2r, XM1d, XM2d) from w=5.8 l=4.8 to w=7 l=5.8, nf=2, W/L 1.21 kept,
-gate area times 1.46.
-
-| Figure | Baseline | Attempt 2 |
-|---|---|---|
-| spread at ss_cold, 20 samples, schematic | 1098.9 nA | 977.9 nA |
-| mean, sigma | 116.5, 327.5 | 106.2, 290.6 |
-| bandwidth at ff_hot, schematic | 25.95 MHz | 22.05 MHz |
-| fa_pole_mhz at ff_hot, schematic | 157.9 | 157.7 |
-
-The largest share. Sigma fell by 11%, which puts the loop devices near 266 nA
-of the 328 nA in these draws (about 216 nA of the 264 nA sigma of 100
-samples). The bandwidth fell 3.9 MHz on the schematic, to about 19.7 MHz once
-drawn, because node A's pole follows the loop devices' gate area at fixed
-W/L. The attempt misses both rows.
-
-## Attempt 3, larger fold sources
-
-XMFA and XMFB from w=130 l=6 nf=13 to w=260 l=12 nf=26, equal W/L and so
-equal current, gate area times 4.
-
-| Figure | Baseline | Attempt 3 |
-|---|---|---|
-| spread at ss_cold, 20 samples, schematic | 1098.9 nA | 1062.7 nA |
-| mean, sigma | 116.5, 327.5 | 93.0, 323.3 |
-| bandwidth at ff_hot, schematic | 25.95 MHz | 24.44 MHz |
-| fa_pole_mhz at ff_hot, schematic | 157.9 | 149.9 |
-
-Sigma fell by 1.3%, a fold-source share near 60 nA. The doubled drain area on
-da and db cost 1.5 MHz.
+| Attempt | Change | Spread at ss_cold, 20 samples, schematic | Bandwidth at ff_hot, schematic |
+|---|---|---|---|
+| baseline | | 1098.9 nA (sigma 327.5) | 25.95 MHz |
+| 1 | XMBA and XMBO at twice the gate area | 1070.6 nA (sigma 318.6) | 25.67 MHz |
+| 2 | loop devices and their replicas at 1.46 times the gate area, W/L kept | 977.9 nA (sigma 290.6) | 22.05 MHz |
+| 3 | fold sources at four times the gate area, W/L kept | 1062.7 nA (sigma 323.3) | 24.44 MHz |
 
 ## Why the row is out of reach by sizing
 
