@@ -273,11 +273,24 @@ at the crossings).
 
 At the ss, 125 C crossing the gain still moves 1.29% from 1.62 to 1.98 V
 (``make crossings`` at commit 8c69ba2). A fold reference whose gate is taken
-below a replica of the common-gate devices, so that its drain sits at the
-summing nodes' level and sees the fold sources' VSD, read 1.32% there (supply
-bench at that crossing, schematic), so the fold sources' drain conductance is
-not the cause, and the change was not kept. The stack feed moves 0.25% there,
-and the rest has not been traced.
+below a replica of the common-gate devices, so that it sees the fold sources'
+VSD, read 1.32% there (supply bench at that crossing, schematic) and was not
+kept, because it fixes only the fold sources' DC current, which is equal on
+both sides and drops out of the gain. The cause is the fold sources' drain
+conductance on the signal swing at da and db, which are the common-gate
+sources and move about 42 mV between the input corners. At that crossing rr
+sits at 1.270 V, 70 mV above its aim, and the fold sources' VDS(sat) is at its
+largest (0.200 V), so at 1.62 V they keep only 0.14 V of margin and about
+1.4 uS of gds, which takes 1.95% of the core's signal, against 0.66% at
+1.98 V. The core's own signal current moves by less than 0.01%. Diagnostic
+runs of the supply bench's deck in plain ngspice on a scratch copy confirm
+it: with the fold sources' drains held at a fixed voltage and their current
+copied into da and db, the change falls to 0.03% (extracted netlists).
+Lengthening the fold sources at equal W/L does not help in this kit (1.12% at
+L = 12). Doubling the width of every fold-reference unit at L = 6, with all
+ratios kept, gives 0.66% there and costs about 0.5 MHz of bandwidth at ff_hot
+on the schematic, and an rr that falls about 60 mV at ss, 125 C gives 0.69%.
+Both change out_mirror or the rr generator and are not made yet.
 
 Drawing the input mirrors
 -------------------------

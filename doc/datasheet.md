@@ -602,7 +602,9 @@ within 0.87 to 1.11 LSB over 60 samples (run S).
   misses at four crossings of the supply and temperature ranges (8.09% FS
   worst at ff, 1.98 V, -40 C, in doc/runs/crossings.txt). At the crossings the
   whole circuit's shortest benches meet their rows but for the gain's supply
-  change at ss and 125 C (1.29% against 1%).
+  change at ss and 125 C (1.29% against 1%), where the fold sources keep only
+  0.14 V of margin at 1.62 V and their drain conductance takes part of the
+  signal.
 - The model is compared with the transistors on the DC grid at each corner,
   and at one point of each long record. Its transient behaviour is checked
   only at those points.
