@@ -292,6 +292,18 @@ ratios kept, gives 0.66% there and costs about 0.5 MHz of bandwidth at ff_hot
 on the schematic, and an rr that falls about 60 mV at ss, 125 C gives 0.69%.
 Both change out_mirror or the rr generator and are not made yet.
 
+The law range (``make law-range`` at commit 8c69ba2) shows the gain at ss_cold
+falling to 0.58 at I1 = 15 uA and 0.44 at 20 uA, outside the specified 10 uA.
+The loop stack reaches 1.545 V at 15 uA on 1.62 V, so every pfet on vbs runs in
+triode. XMpl, at a larger VSD than its reference XMpr, then delivers 9.18 uA
+where the common-gate replica takes 7.59 uA, the surplus lifts rr from 1.23 to
+1.49 V, and the fold sources fall into triode (VSD 0.147 V, gds 75 uS), which
+diverts 41% of the signal at da and db. Diagnostic runs on a scratch copy
+confirm it: with XMpl's current copied exactly, the gain at 15 uA returns to
+1.002. A cascode on XMpl with its gate on vgs, as XMpr has, would hold the
+range to 15 uA and leaves the figures at 10 uA within 14 mV of rr; at 20 uA
+the stack feed itself falls to 0.80 of I1. It is not made yet.
+
 Drawing the input mirrors
 -------------------------
 

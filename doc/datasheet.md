@@ -101,8 +101,12 @@ From 5 to 10 uA the law holds for |x| and |y| up to about I1 at every corner,
 that is |x| + |y| up to about 2 I1, and the gain stays inside ±15%. Above
 10 uA the grid stays linear, but the gain at ss_cold falls to 0.58 at 15 uA
 and 0.44 at 20 uA (0.62 already on the ±15.5 uA grid at 15 uA), while tt and
-ff_hot keep 0.89 or more. The cause at ss_cold has not been traced, so keep I1
-at 10 uA or below if the part must run at 1.62 V and -40 C. Past the edge of
+ff_hot keep 0.89 or more. At 1.62 V and -40 C the taller loop stack (1.545 V
+at 15 uA) leaves the stack-feed pfets in triode, the copy that feeds the
+summing-node level then runs high and lifts it by about 0.26 V, and the fold
+sources leave saturation, so their drain conductance takes about 40% of the
+signal at 15 uA and 60% at 20 uA. Keep I1 at 10 uA or below if the part must
+run at 1.62 V and -40 C. Past the edge of
 the range the error rises from under 3% to 4.4 to 12% FS within 0.5 uA of
 input. The search assumes a single such edge, and the error below it was
 checked at a few lower scales at tt only.
@@ -588,8 +592,6 @@ within 0.87 to 1.11 LSB over 60 samples (run S).
 - bias and trim_dac are not drawn. They are simulated from their schematics
   with junction areas and estimated wire loads, so their wiring is an
   estimate.
-- The cause of the low gain at ss_cold above I1 = 10 uA in the law range
-  (run L) has not been traced.
 - The transconductors of the voltage mode are not drawn; their figures are
   from the schematic with junction areas and estimated wire loads. The
   kit's res_high_po voltage coefficients are not in its model, so the input
