@@ -302,7 +302,9 @@ diverts 41% of the signal at da and db. Diagnostic runs on a scratch copy
 confirm it: with XMpl's current copied exactly, the gain at 15 uA returns to
 1.002. A cascode on XMpl with its gate on vgs, as XMpr has, would hold the
 range to 15 uA and leaves the figures at 10 uA within 14 mV of rr; at 20 uA
-the stack feed itself falls to 0.80 of I1. It is not made yet.
+the stack feed itself falls to 0.80 of I1. The same cascode, tried on the
+schematic at the ss, 125 C crossing, brings the gain's supply change there
+from 1.29 to 1.04%, not under 1% on its own. It is not made yet.
 
 Drawing the input mirrors
 -------------------------
