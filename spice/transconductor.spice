@@ -72,11 +72,10 @@ XMon pon gn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2.8 nf=1 ad=4.06 as=4.06 
 
 * cascodes
 * One gate, vc, for all four, scaled with their bottoms, so each copy's bottom
-* sits at its summing pfet's drain voltage whatever the pin does. W/L 48 keeps
-* them near weak inversion for a low VDS(sat); L = 3 holds the bottoms' drains
-* within a few mV while the pin sits 0.6 V below the summing node (at L = 2
-* the copy read 1.0033 at 1.98 V, ff, -40 C, past its 0.3%). The sides cross
-* here.
+* follows its summing pfet's drain voltage whatever the pin does. W/L 48 keeps
+* them near weak inversion for a low VDS(sat). L = 3 because at L = 2 the copy
+* read 1.0033 at ff, -40 C, 1.98 V with the pin 0.6 V below the summing node,
+* past its 0.3%; it reads 1.0022 there at L = 3. The sides cross here.
 XMscp spp vc psp vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=3 nf=8 ad=23.49 as=23.49 pd=164.61 ps=164.61
 XMocp outn vc pop vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=3 nf=4 ad=13.05 as=13.05 pd=91.45 ps=91.45
 XMscn spn vc psn vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=3 nf=8 ad=23.49 as=23.49 pd=164.61 ps=164.61

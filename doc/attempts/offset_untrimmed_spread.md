@@ -37,11 +37,7 @@ Commands, each at ss_cold unless named
     signoff sim signoff/tsuga_quad.toml trim --corner tt --samples 20 --schematic -j 2 --out build/sim/base_tt
     signoff sim signoff/tsuga_quad.toml trim --corner ff_hot --samples 20 --schematic -j 2 --out build/sim/base_ff_hot
 
-Each attempt ran these three, with its own folder
-
-    signoff sim signoff/tsuga_quad.toml trim --corner ss_cold --samples 20 --schematic -j 2 --out build/sim/NAME.trim
-    signoff sim signoff/tsuga_quad.toml bandwidth --corner ff_hot --schematic --out build/sim/NAME.bw
-    signoff sim signoff/out_mirror.toml out_mirror --corner ff_hot --schematic --out build/sim/NAME.om
+Each attempt's record gives the three commands that it ran.
 
 The schematic baseline at ff_hot gives a bandwidth of 25.95 MHz and an
 fa_pole_mhz of 157.9 (124.5 extracted). The extracted bandwidth is about 2.3 MHz lower than the schematic's,
