@@ -302,8 +302,8 @@ simulated from its schematic.
      - rows gm_supply_current (76.5 uA at ff_hot) and power_v (633.7 uW at tt)
    * - The amplifier loop must hold 60 degrees from 4 to 28 uA in the summing pfet, while the x bandwidth at 4 uA, ff, 125 C stays above 10 MHz.
      - margin
-     - pfet_01v8 loads at W/L 4, tails of 4.5 uA, and 1.8 pF from each summing node forward to its pfet gate. The loop-gain bench breaks the whole gate node, capacitors included, since a break at the gates alone read 88 to 101 degrees.
-     - rows gm_phase_margin (62.0 degrees worst, at rest and at the largest and smallest summing currents) and gm_bandwidth (15.6 MHz at ff_hot), every corner
+     - pfet_01v8 loads at W/L 4, tails of 4.5 uA, and 1.8 pF from each summing node forward to its pfet gate. The loop-gain bench leaves that capacitor's loop closed; broken at the pfet gates with it included, the margin is below 60 degrees at tt, and a step rings before it settles.
+     - rows gm_phase_margin (62.0 degrees worst with the feed-forward capacitor's loop left closed, at rest and at the largest and smallest summing currents) and gm_bandwidth (15.6 MHz at ff_hot), every corner
    * - gain_v must divide by the current into the i1 pin and use R + 100 Ohm, with the corner's own R.
      - minor
      - Every voltage-mode bench reads R from a replica res_high_po of the input resistors' geometry in the same run and I1 through a 0 V source in the i1 line.

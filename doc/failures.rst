@@ -398,9 +398,9 @@ phase margin of 41.5 to 52.6 degrees, and its loads sat in triode with 0.33 V
 across them at ff, 125 C, which held the loop gain to 17 dB there and cost Gm
 about 5%. pfet_01v8 loads at W/L 4, tails at 3.5 uA and 0.6 pF from each
 summing node to its pfet gate give 36.6 dB and 65.6 to 68.2 degrees. The first
-loop-gain bench broke the loop at the pfet gates only, which left the new
-capacitor joining the two sides of the break and read 88 to 101 degrees; the
-bench now moves every capacitor on the gate node to the loop side.
+loop-gain bench broke the loop at the pfet gates only and read 88 to 101
+degrees; the bench now moves every capacitor on the gate node to the loop
+side, which leaves the capacitor's own loop closed inside the measurement.
 
 The block bench then showed the copy ratio at 0.9952 to 1.0073 against 0.997
 to 1.003. The kit's corner shift of the threshold is written in the

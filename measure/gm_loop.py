@@ -62,8 +62,9 @@ def broken_netlist(lines):
     """Return the netlist lines with both sides' pfet gate nodes broken in the transconductor.
 
     The gates and every capacitor on the node go to the loop side, so only the
-    amplifier's drains stay on its own side and the loop through the feedforward
-    capacitor is broken along with the one through the pfets.
+    amplifier's drains stay on its own side. The loop through the feed-forward
+    capacitor (gate, summing pfet, cascode, summing node, capacitor, gate) then
+    lies wholly on the loop side, stays closed and is left out of the return ratio.
     """
     for _, net in SIDES:
         lines = break_loop(lines, CELL, net, HELD)

@@ -221,7 +221,7 @@ res_high_po and I1 the current into the i1 pin:
 | Pin current at vx = 0 | 7.76 to 8.24 | 8.07 to 8.12 | uA | ss_cold, ff_hot | met |
 | Input offset, 3 sigma about the mean of 20 samples | -50 to 50 | -44.7 | mV | ss_cold | met |
 | Bandwidth of x from vx, summing pfet near 4 uA | at least 10 | 15.6 | MHz | ff_hot | met |
-| Phase margin of the amplifier loops, at rest and at both current ends | at least 60 | 62.0 | degrees | tt | met |
+| Phase margin of the amplifier loops with the feed-forward capacitor's loop left closed, at rest and at both current ends | at least 60 | 62.0 | degrees | tt | met |
 | Supply current of one transconductor, inputs' common mode at vcm - 0.1 V | at most 80 | 76.5 | uA | ff_hot | met |
 
 The kit's res_high_po model has its voltage coefficients commented out, so
@@ -271,7 +271,7 @@ switch, code4 to code0 as the held code for cal = 0) and these:
 | clk | digital in | vss or vdd | 0.5 to 2 MHz; the search counts cycles |
 | rst_n | digital in | vss or vdd | low holds the logic in reset; the search starts when it rises and bias_ok is high |
 | cal | digital in, static | vss or vdd | 1: search after each reset; 0: code4 to code0 drive the DAC, no clock needed |
-| done | digital out | vss or vdd | high once the code is valid, at once for cal = 0; low while the bias is absent |
+| done | digital out | vss or vdd | high once the code is valid, and then until the next reset even if the bias is lost; low while a search runs or waits for the bias; high at once for cal = 0 |
 
 ## Use
 

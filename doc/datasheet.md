@@ -142,6 +142,7 @@ Runs:
 | L | `make law-range` (doc/runs/law_range.txt) | 25 December 2026, at commit 8c69ba2 |
 | Q | `signoff sim signoff/tsuga_quad.toml search --corner tt,ss_cold,ff_hot` at commit d870a1f; `search_without_i1 bandwidth_cal power_cal` at commit f532ad2; `comparator offset_sense` at commit 12ea1ae | 24 December 2026 |
 | W | `make range-v` (doc/runs/range_v.txt) | 25 December 2026, at commit 8c69ba2 |
+| X | `make crossings` (doc/runs/crossings.txt) | 25 December 2026, at commit 8c69ba2 |
 | R | `make records`: `make surface`, `make spectrum` and `make demodulation` (doc/runs/) | 25 December 2026, at commit 8c69ba2 |
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -266,7 +267,7 @@ multiplier above with its code on code4 to code0, and needs no clock.
 | clk | digital in | vss or vdd | 0.5 to 2 MHz; every wait counts cycles |
 | rst_n | digital in | vss or vdd | low holds the logic in reset |
 | cal | digital in, static | vss or vdd | 1: search after each reset; 0: the held code, done high |
-| done | digital out | vss or vdd | high once the code is valid; low while the bias is absent |
+| done | digital out | vss or vdd | high once the code is valid, and then until the next reset even if the bias is lost; low while a search runs or waits for the bias; high at once for cal = 0 |
 
 Sequence, one clock a step, from rst_n rising with cal = 1:
 
@@ -347,14 +348,21 @@ The mode's gain is
 
 which is 20 uA/V^2, or 3.2 uA at vx = vy = 0.4 V, at 25 kOhm and 10 uA.
 Gm follows the resistor alone while the amplifiers' loop gain is high, so the
-gain moves with the square of the res_high_po corner, about ±25% over the
-kit's ±12.5%. The rows judge the gain against 1/(8 (R + 100 Ohm)^2 I1), with R
-read in the same run from a replica resistor of the same geometry and I1 the
-current into the i1 pin, and the gain against that law is 0.951 to 1.041 over
-the three corners (run S). If you make I1 from a reference voltage across a
-resistor of the same poly, I1 = V_ref / (k R), one R cancels and the gain
-becomes k / (8 R V_ref). If the output also meets a load of the same poly, the
-product of the two is free of the resistor corner.
+gain moves as 1/R^2. R follows both its process corner and the temperature, so
+over the kit's resistor corners and -40 to 125 C the gain moves by more than
+±25% about 20 uA/V^2. The replica of the input resistors read 20.8 kOhm at the
+low resistor corner and -40 C and 30.8 kOhm at the high corner and 125 C (run
+X), where 1/(8 (R + 100 Ohm)^2 I1) at I1 = 10 uA is 28.7 and 13.1 uA/V^2. At
+the three corners of the table, each of which pairs a resistor corner with the
+temperature that partly offsets it, it read 25.3 kOhm at tt, 27.7 kOhm at
+ss_cold and 23.0 kOhm at ff_hot (run W), 19.4, 16.1 and 23.4 uA/V^2. The rows
+judge the gain against 1/(8 (R + 100 Ohm)^2 I1), with R read in the same run
+from a replica resistor of the same geometry and I1 the current into the i1
+pin, and the gain against that law is 0.951 to 1.041 over the three corners
+(run S). If you make I1 from a reference voltage across a resistor of the same
+poly, I1 = V_ref / (k R), one R cancels and the gain becomes k / (8 R V_ref).
+If the output also meets a load of the same poly, the product of the two is
+free of the resistor corner.
 
 ### Characteristics
 
@@ -370,7 +378,7 @@ transconductor fed by the bias block, with its pins held at 0.65 V.
 | Pin current at vx = 0 | | 8.09 | 8.07 | 8.12 | 7.76 to 8.24 | uA |
 | Input offset, farther end of mean ± 3 sigma of 20 samples | | 34.0 | 44.7 | 27.2 | at most 50 | mV |
 | Bandwidth of x from vx | smallest summing current, about 4 uA | 35.9 | 48.8 | 15.6 | at least 10 | MHz |
-| Loop phase margin, worst of rest, largest and smallest current | | 62.0 | 65.0 | 62.8 | at least 60 | degrees |
+| Loop phase margin, worst of rest, largest and smallest current | feed-forward capacitor's loop left closed | 62.0 | 65.0 | 62.8 | at least 60 | degrees |
 | Supply current of one transconductor | inputs' common mode vcm - 0.1 V | 74.8 | 72.5 | 76.5 | at most 80 | uA |
 | Linearity error, 9 x 9 grid over ±0.4 V | | 0.21 | 0.05 | 0.96 | at most 4 | % FS |
 | Linearity error, worst of 20 samples | | 2.02 | 2.13 | 2.69 | at most 4 | % FS |
@@ -384,9 +392,13 @@ transconductor fed by the bias block, with its pins held at 0.65 V.
 | Recovery after vxp at vss, to 15% of full scale | | 0.070 | 0.057 | 0.108 | at most 0.5 | us |
 | Supply power, full-scale inputs | 1.8 V, 27 C | 633.7 | | | at most 750 | uW |
 
-The amplifiers' loops cross unity gain at only 1.3 to 2.4 MHz. Each summing
-node also feeds its pfet gate forward through 1.8 pF, and above the loop's
-crossover that path carries the signal, which is what gives x its bandwidth.
+With the feed-forward capacitor's loop left closed, the amplifiers' loops
+cross unity gain at only 1.3 to 2.4 MHz. Each summing node also feeds its
+pfet gate forward through 1.8 pF, and above that crossover the capacitor
+carries the signal, which is what gives x its bandwidth. Broken at the summing
+pfets' gates, which includes the loop through the feed-forward capacitor, the
+margin is below 60 degrees at tt, and a step on the input rings before it
+settles.
 The kit's res_high_po model has its voltage coefficients commented out, so
 ngspice's resistor is linear, and the Gm linearity above holds the circuit's
 own nonlinearity only.
