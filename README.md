@@ -301,10 +301,9 @@ and the tests of the measurement code:
 `make layout` builds the GDS of the drawn cells from their scripts into
 build/gds/, and `make model` compiles the Verilog-A model into
 build/tsuga_quad.osdi. `make signoff` builds both and runs every row at every
-corner as CI does. The CI run on a clean clone at commit 2ffc63e, with an
-empty HOME on 8 cores, took 23 minutes in all: the whole circuit's rows took
-21 minutes, most of it the search bench's 60 whole-circuit runs and the
-voltage mode's mismatch samples, and its four planted faults 71 s. It ended
+corner as CI does. The CI run on a clean clone at commit 640663c, with an
+empty HOME on 8 cores, took 41 minutes in all and exited 0: the whole
+circuit's rows took 38 minutes and its four planted faults 112 s. It ended
 SIGNOFF OPEN for the whole circuit (74 of 75 rows met, the miss being
 offset_untrimmed_spread) and SIGNOFF PASS for each drawn cell. `make typical`
 in a clean clone at commit 88d3cc5 with an empty HOME took 18 minutes and
