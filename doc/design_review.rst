@@ -302,7 +302,7 @@ simulated from its schematic.
      - rows gm_supply_current (76.5 uA at ff_hot) and power_v (633.7 uW at tt)
    * - The amplifier loop must hold 60 degrees from 4 to 28 uA in the summing pfet, while the x bandwidth at 4 uA, ff, 125 C stays above 10 MHz.
      - margin
-     - pfet_01v8 loads at W/L 4, tails of 4.5 uA, and 1.8 pF from each summing node forward to its pfet gate. The loop-gain bench leaves that capacitor's loop closed; broken at the pfet gates with it included, the margin is below 60 degrees at tt, and a step rings before it settles.
+     - pfet_01v8 loads at W/L 4, tails of 4.5 uA, and 1.8 pF from each summing node forward to its pfet gate. The loop-gain bench leaves that capacitor's loop closed; the datasheet (Voltage-input mode, Characteristics) gives the margin with that loop counted.
      - rows gm_phase_margin (62.0 degrees worst with the feed-forward capacitor's loop left closed, at rest and at the largest and smallest summing currents) and gm_bandwidth (15.6 MHz at ff_hot), every corner
    * - gain_v must divide by the current into the i1 pin and use R + 100 Ohm, with the corner's own R.
      - minor

@@ -113,11 +113,9 @@ XMtn tn vt vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 p
 * Each summing node feeds its pfet gate forward through about 1.8 pF, which
 * adds a zero below the summing node's pole and a direct path from the input
 * to the gate; a capacitor to vdd alone would cost the x bandwidth at 4 uA, ff,
-* 125 C. The capacitor closes a loop of its own through the pfet and the
-* summing node: broken at the pfet gates with that loop included, the margin
-* is below 60 degrees at tt and a step rings before it settles. Bottom plates
-* on the gates, away from the summing nodes; about 10 fF of bottom plate to
-* substrate each.
+* 125 C. The capacitor also closes a loop of its own through the pfet and the
+* summing node. Bottom plates on the gates, away from the summing nodes; about
+* 10 fF of bottom plate to substrate each.
 XCfp spp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfn spn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cbgp gp vss 10f
